@@ -1,0 +1,12 @@
+* floating-rail drivers
+* One gate signal: rail_b low drives vsp to vdd, rail_b high drives vsn to vss; the other rail
+* floats. Both devices are long and weak so that, at full gate swing, they set the tail current
+* that the two floating-inverter stages share.
+.subckt rail_driver rail_b vsp vsn vdd vss
+
+* pfet tail of the rising phase
+xmp vsp rail_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* nfet tail of the falling phase
+xmn vsn rail_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
