@@ -4,8 +4,8 @@
 .subckt digota inp inm out vdd vss
 
 * input stages on the shared floating rails
-xfp inp fp vsp vsn vdd vss fi_stage
-xfm inm fm vsp vsn vdd vss fi_stage
+xfp inp fp vsp vsn rail_b vdd vss fi_stage
+xfm inm fm vsp vsn rail_b vdd vss fi_stage
 
 * crossing detectors
 xrp fp p vdd vss restore_inv
@@ -18,7 +18,7 @@ xlut sp sm rail_b vdd vss cm_lut
 xrail rail_b vsp vsn vdd vss rail_driver
 
 * output
-xout p m out vdd vss out_driver
+xout p m rail_b out vdd vss out_driver
 
 * estimated wire loads, dropped once the layout is extracted
 cw_fp fp vss 1f

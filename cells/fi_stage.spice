@@ -1,12 +1,17 @@
 * floating-inverter input stage
 * Inverts: out falls as in rises. Both sources sit on the shared floating rails vsp and vsn,
-* so the rail driver is the tail of the pair that the two stages form.
-.subckt fi_stage in out vsp vsn vdd vss
+* so the rail driver is the tail of the pair that the two stages form. rst is rail_b, high in
+* the falling phase: the reset device then returns out to vss at full gate drive, because the
+* lvt nfet at |Vgs| near vdd/2 is far too weak to end that phase by itself (about 30 pA/um at
+* ss, 0 C, 0.45 V).
+.subckt fi_stage in out vsp vsn rst vdd vss
 
-* rising phase pair: strong lvt pfet, WL = 8 um2 for matching (A_VT 10.9 mV um)
-xmp out in vsp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* signal device: L = 0.35 for current per unit of drain capacitance, WL = 5.6 um2 for matching
+xmp out in vsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* falling phase pair: L = 0.5 is the strongest lvt nfet bin in weak inversion,
-* WL = 2 um2 for matching (A_VT 5.5 mV um)
-xmn out in vsn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lower half of the inverter, on the floating rail vsn
+xmn out in vsn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset device: about 23 nA at ss, 0 C, 0.45 V, 0.5 us for the output node
+xmr out rst vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

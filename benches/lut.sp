@@ -1,0 +1,60 @@
+* common-mode look-up logic
+.include cells/cm_lut.spice
+.include cells/rail_driver.spice
+.include cells/fi_stage.spice
+.include cells/restore_inv.spice
+.include cells/rail_sense.spice
+.param tramp=10u hold=20u
+.csparam t_stop={tramp+19*hold}
+
+* supply ramp and mid-supply
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vmid mid_src 0 pwl(0 0 {tramp} {vdd/2})
+rmid mid_src mid 10k
+
+* inputs through 10 kOhm with 1 us edges, as the restoring rail_sense stages drive them
+* The states (sp sm) are 00 01 00 10 00 11 01 11 10 11 00 01 11 10 00 10 11 01 00, one a hold:
+* every single-input change from set and from reset, and 00 to 11 and back directly.
+vsp src_p 0 pwl(0 0
++ {tramp+3*hold} 0 {tramp+3*hold+1u} {vdd} {tramp+4*hold} {vdd} {tramp+4*hold+1u} 0
++ {tramp+5*hold} 0 {tramp+5*hold+1u} {vdd} {tramp+6*hold} {vdd} {tramp+6*hold+1u} 0
++ {tramp+7*hold} 0 {tramp+7*hold+1u} {vdd} {tramp+10*hold} {vdd} {tramp+10*hold+1u} 0
++ {tramp+12*hold} 0 {tramp+12*hold+1u} {vdd} {tramp+14*hold} {vdd} {tramp+14*hold+1u} 0
++ {tramp+15*hold} 0 {tramp+15*hold+1u} {vdd} {tramp+17*hold} {vdd} {tramp+17*hold+1u} 0)
+vsm src_m 0 pwl(0 0
++ {tramp+1*hold} 0 {tramp+1*hold+1u} {vdd} {tramp+2*hold} {vdd} {tramp+2*hold+1u} 0
++ {tramp+5*hold} 0 {tramp+5*hold+1u} {vdd} {tramp+8*hold} {vdd} {tramp+8*hold+1u} 0
++ {tramp+9*hold} 0 {tramp+9*hold+1u} {vdd} {tramp+10*hold} {vdd} {tramp+10*hold+1u} 0
++ {tramp+11*hold} 0 {tramp+11*hold+1u} {vdd} {tramp+13*hold} {vdd} {tramp+13*hold+1u} 0
++ {tramp+16*hold} 0 {tramp+16*hold+1u} {vdd} {tramp+18*hold} {vdd} {tramp+18*hold+1u} 0)
+rsp src_p sp 10k
+rsm src_m sm 10k
+
+* look-up and its rail driver
+xlut sp sm rail_b vdd 0 cm_lut
+xrail rail_b vsp vsn vdd 0 rail_driver
+
+* floating rails loaded by both input stages, held at mid-supply, and their next stages
+xfp mid fp vsp vsn rail_b vdd 0 fi_stage
+xfm mid fm vsp vsn rail_b vdd 0 fi_stage
+xrp fp p vdd 0 restore_inv
+xrm fm m vdd 0 restore_inv
+xsp fp sense_p vdd 0 rail_sense
+xsm fm sense_m vdd 0 rail_sense
+
+* estimated wire loads as in digota
+cw_fp fp 0 1f
+cw_fm fm 0 1f
+cw_vsp vsp 0 2f
+cw_vsn vsn 0 2f
+cw_rail rail_b 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(src_p) v(src_m) v(rail_b) v(vdd)
+tran 10n $&t_stop uic
+wrdata lut.data v(src_p) v(src_m) v(rail_b) v(vdd)
+.endc
+.end

@@ -1,0 +1,197 @@
+"""Bench measurements on the waveforms that the decks write."""
+
+import importlib
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The waveform does not hold what the figure needs."""
+
+
+def read_data(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        if not names or names[0] != "time":
+            raise MeasureError(f"{path} has no header line starting with time")
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path} has an unreadable row: {error}") from error
+    if rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path} has {rows.shape[1] if rows.size else 0} columns for {len(names)} names")
+    if np.any(np.diff(rows[:, 0]) < 0) or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path} has a time axis that goes back, or a value that is not finite")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in the given direction, interpolated."""
+    above = wave > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1, w0, w1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
+
+
+def mean_between(time, wave, start, stop):
+    """Time average of wave from start to stop, by the trapezoid rule on the simulator's points."""
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"no waveform from {start:.4g} s to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def plateaus(time, wave, min_length, tolerance=1e-4):
+    """(start, stop, level) of each stretch where wave stays within tolerance for min_length."""
+    found, begin = [], 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(wave[index] - wave[begin]) > tolerance:
+            if time[index - 1] - time[begin] >= min_length:
+                found.append((float(time[begin]), float(time[index - 1]), float(wave[begin])))
+            begin = index
+    return found
+
+
+def whole_cycles(edges, start, stop, count):
+    """The last count whole cycles between start and stop, as (first edge, last edge)."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < count + 1:
+        raise MeasureError(f"{len(inside)} limit-cycle edges from {start:.4g} s to {stop:.4g} s, {count + 1} needed")
+    return float(inside[-count - 1]), float(inside[-1])
+
+
+def follow(data, average=20, ripple=10):
+    """Worst settled error, worst raw ripple and the limit-cycle frequency at mid-supply."""
+    time, out = data["time"], data["v(out)"]
+    half = float(np.median(data["v(ref)"]))
+    edges = crossings(time, data["v(xdut.rail_b)"], half)
+    levels = plateaus(time, data["v(src)"], min_length=10e-6)
+    levels = [level for level in levels if level[2] > half / 2]
+    if len(levels) != 3:
+        raise MeasureError(f"{len(levels)} input levels found, 3 expected")
+    errors, ripples, frequency = [], [], None
+    for start, stop, level in levels:
+        first, last = whole_cycles(edges, start, stop, average)
+        errors.append(abs(mean_between(time, out, first, last) - level))
+        first, last = whole_cycles(edges, start, stop, ripple)
+        window = (time >= first) & (time <= last)
+        ripples.append(float(np.ptp(out[window])))
+        if abs(level - half) < 1e-3:
+            frequency = ripple / (last - first)
+            supply = -mean_between(time, data["i(vdd)"], first, last)
+    if frequency is None:
+        raise MeasureError("no input level at mid-supply")
+    return {
+        "err_mv": 1e3 * max(errors),
+        "ripple_mv": 1e3 * max(ripples),
+        "f_lc_khz": 1e-3 * frequency,
+        "idd_na": 1e9 * supply,
+    }
+
+
+def settled(data, average=20):
+    """Mean output, input and supply current over the last whole cycles, and the cycle rate."""
+    time = data["time"]
+    edges = crossings(time, data["v(xdut.rail_b)"], float(np.median(data["v(ref)"])))
+    first, last = whole_cycles(edges, time[0], time[-1], average)
+    figures = {
+        "out": mean_between(time, data["v(out)"], first, last),
+        "in": mean_between(time, data["v(src)"], first, last),
+        "f_lc": average / (last - first),
+    }
+    if "i(vdd)" in data:
+        figures["idd"] = -mean_between(time, data["i(vdd)"], first, last)
+    return figures
+
+
+def offset(data):
+    """Signed follower offset at mid-supply."""
+    levels = settled(data)
+    return {"offset_mv": 1e3 * (levels["out"] - levels["in"])}
+
+
+def idd(data):
+    """Supply current over whole limit cycles at mid-supply."""
+    levels = settled(data)
+    return {"idd_na": 1e9 * levels["idd"], "f_lc_khz": 1e-3 * levels["f_lc"]}
+
+
+def startup(data, window=30, needed=20, limit=0.025):
+    """Whether the limit cycle still runs at the end and the output holds mid-supply."""
+    time, out = data["time"], data["v(out)"]
+    half = float(np.median(data["v(ref)"]))
+    edges = crossings(time, data["v(xdut.rail_b)"], half)
+    stop = float(time[-1])
+    if len(edges) > 2:
+        period = float(np.median(np.diff(edges)))
+        first = max(stop - window * period, float(time[0]))
+    else:
+        first = stop - (stop - float(time[0])) / 5
+    running = int(np.count_nonzero(edges >= first)) >= needed
+    error = abs(mean_between(time, out, first, stop) - mean_between(time, data["v(src)"], first, stop))
+    return {
+        "start_ok": 1.0 if running and error <= limit else 0.0,
+        "start_err_mv": 1e3 * error,
+        "start_us": 1e6 * (float(edges[0]) if len(edges) else stop),
+    }
+
+
+def psr(data, average=20):
+    """Move of the settled output for the supply step, and its ratio to the step."""
+    time, supply = data["time"], data["v(vdd)"]
+    low, high = float(np.min(supply[time > time[-1] / 10])), float(np.max(supply))
+    if high - low < 0.05:
+        raise MeasureError(f"supply moves {high - low:.3g} V, no step found")
+    step = float(crossings(time, supply, (low + high) / 2)[0])
+    edges = crossings(time, data["v(xdut.rail_b)"], float(np.median(data["v(ref)"])))
+    before = whole_cycles(edges, time[0], step, average)
+    after = whole_cycles(edges, step, time[-1], average)
+    move = mean_between(time, data["v(out)"], *after) - mean_between(time, data["v(out)"], *before)
+    move -= mean_between(time, data["v(src)"], *after) - mean_between(time, data["v(src)"], *before)
+    return {"dvout_mv": 1e3 * abs(move), "psrr_db": 20 * math.log10((high - low) / max(abs(move), 1e-9))}
+
+
+BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr}
+
+# benches measured in their own modules
+MODULES = {"step": "edges", "slew": "edges", "pulse": "pulses", "lut": "logic"}
+
+
+def bench_function(name):
+    """The function that measures a bench, from this file or its own module."""
+    if name in BENCHES:
+        return BENCHES[name]
+    if name in MODULES:
+        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+        return getattr(importlib.import_module(MODULES[name]), name)
+    return None
+
+
+def main(argv):
+    measure = bench_function(argv[1]) if len(argv) == 2 else None
+    if measure is None:
+        print(f"usage: measure.py {'|'.join(list(BENCHES) + list(MODULES))}", file=sys.stderr)
+        return 2
+    name = argv[1]
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.data")
+    try:
+        figures = measure(read_data(path))
+    except (OSError, MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name}: {key} is not finite", file=sys.stderr)
+            return 1
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
