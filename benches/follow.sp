@@ -1,8 +1,6 @@
 * unity follower at three input levels
-* The input steps from mid-supply to mid + 50 mV and mid - 50 mV; each level is held for
-* 60 limit cycles, of which the last 20 are averaged by the measurement.
 .include benches/lib/follower.inc
-.param tcyc=10u tramp=10u hold={60*tcyc}
+.param tcyc=10u tramp=10u hold={100*tcyc}
 
 * supply ramp and reference
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -22,7 +20,7 @@ set wr_vecnames
 if period > 0
   alterparam tcyc = $&period
   reset
-  let t_stop = 10e-6 + 180 * period
+  let t_stop = 10e-6 + 300 * period
   let t_step = period / 200
   save v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
   tran $&t_step $&t_stop uic

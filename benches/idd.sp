@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 .include benches/lib/probe_cycles.inc
 if period > 0
-  let t_stop = 10e-6 + 80 * period
+  let t_stop = 10e-6 + 200 * period
   let t_step = period / 200
   save v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
   tran $&t_step $&t_stop uic

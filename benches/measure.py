@@ -95,11 +95,19 @@ def follow(data, average=20, ripple=10):
     }
 
 
-def settled(data, average=20):
-    """Mean output, input and supply current over the last whole cycles, and the cycle rate."""
+def settled(data, average=20, drift=0.5e-3):
+    """Mean output, input and supply current over the last whole cycles, and the cycle rate.
+
+    The output must have settled: its mean over the last cycles may differ from that over
+    the cycles before by no more than drift, else the figure is not decided.
+    """
     time = data["time"]
     edges = crossings(time, data["v(xdut.rail_b)"], float(np.median(data["v(ref)"])))
+    earlier, first = whole_cycles(edges, time[0], time[-1], 2 * average)
     first, last = whole_cycles(edges, time[0], time[-1], average)
+    change = mean_between(time, data["v(out)"], first, last) - mean_between(time, data["v(out)"], earlier, first)
+    if abs(change) > drift:
+        raise MeasureError(f"output still moves {1e3 * change:.3g} mV over the last {average} cycles")
     figures = {
         "out": mean_between(time, data["v(out)"], first, last),
         "in": mean_between(time, data["v(src)"], first, last),
@@ -168,6 +176,9 @@ def bench_function(name):
     if name in BENCHES:
         return BENCHES[name]
     if name in MODULES:
+        # Share this module with the bench modules, which import it by name, so that their
+        # MeasureError is the one that main catches.
+        sys.modules.setdefault("measure", sys.modules[__name__])
         sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
         return getattr(importlib.import_module(MODULES[name]), name)
     return None

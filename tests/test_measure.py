@@ -168,3 +168,10 @@ def run_cli(bench, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches/measure.py"), bench],
                           capture_output=True, text=True, env=environment)
+
+
+def test_unsettled_output_fails():
+    data = held(0.0)
+    data["v(out)"] = data["v(out)"] + 20.0 * data["time"]
+    with pytest.raises(measure.MeasureError):
+        measure.offset(data)

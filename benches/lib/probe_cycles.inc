@@ -6,7 +6,8 @@ let period = 0
 let t_probe = 24u
 let tries = 0
 while tries < 5
-  tran 2n $&t_probe uic
+  let t_probe_step = t_probe / 10000
+  tran $&t_probe_step $&t_probe uic
   let edge_a = 0
   let edge_b = 0
   meas tran edge_a when v(xdut.rail_b)=v(ref) rise=2 td=10u

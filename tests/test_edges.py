@@ -1,0 +1,196 @@
+"""Follower step and slew measurements."""
+
+import math
+import os
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+from edges import slew, step  # noqa: E402
+from measure import MeasureError, main, read_data  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 0.45
+MID = VDD / 2
+PERIOD = 10e-6
+RAMP = 10e-6
+EDGE = 1e-6
+HOLD = 40 * PERIOD
+
+# input levels of the two benches, in their order
+STEP_LEVELS = [MID, MID + 0.01, MID, MID + 0.05, MID + 0.06, MID + 0.05, MID - 0.05, MID - 0.04, MID - 0.05]
+SLEW_LEVELS = [MID, MID - 0.1, MID + 0.1, MID - 0.1]
+
+
+def first_order(tau):
+    return lambda t, size: 1 - np.exp(-t / tau)
+
+
+def second_order(overshoot, natural):
+    """Underdamped unit step response whose peak passes 1 by exactly overshoot."""
+    damping = -math.log(overshoot) / math.hypot(math.pi, math.log(overshoot))
+    decay, ringing = damping * natural, natural * math.sqrt(1 - damping ** 2)
+    return lambda t, size: 1 - np.exp(-decay * t) * (np.cos(ringing * t) + decay / ringing * np.sin(ringing * t))
+
+
+def linear(rate):
+    """Slew-limited response at rate in V/s, given the step size."""
+    return lambda t, size: np.clip(rate * t / size, 0, 1)
+
+
+def waveforms(levels, responses, offset=0.0, ripple=0.0, points=100):
+    """Sources and a follower output with the given unit step response after each input edge.
+
+    rail_b toggles once a period, and the ripple is a triangle locked to it, so its mean over whole
+    cycles is zero. responses[i] shapes the move onto level i; responses[0] is unused.
+    """
+    time = np.arange(0, RAMP + len(levels) * HOLD, PERIOD / points)
+    starts = [RAMP + index * HOLD for index in range(len(levels))]
+    source = np.interp(time, [0, RAMP], [0, levels[0]])
+    out = np.interp(time, [0, RAMP], [0, levels[0] + offset])
+    for index in range(1, len(levels)):
+        after = time >= starts[index]
+        elapsed = time[after] - starts[index]
+        source[after] = levels[index - 1] + (levels[index] - levels[index - 1]) * np.clip(elapsed / EDGE, 0, 1)
+        size = levels[index] - levels[index - 1]
+        out[after] = levels[index - 1] + offset + size * responses[index](elapsed, abs(size))
+    phase = (time / PERIOD) % 1
+    out = out + ripple * (np.abs(2 * phase - 1) - 0.5) * (time > RAMP)
+    rail = np.where(phase < 0.5, VDD, 0.0)
+    return {"time": time, "v(src)": source, "v(out)": out, "v(xdut.rail_b)": rail, "v(ref)": np.full_like(time, MID)}
+
+
+def step_responses(special=None):
+    """First-order responses for every step of the step bench, with some replaced by index."""
+    responses = [first_order(5e-6)] * len(STEP_LEVELS)
+    for index, shape in (special or {}).items():
+        responses[index] = shape
+    return responses
+
+
+def test_step_bandwidth_of_first_order():
+    tau = 0.35 / 8e3 / math.log(9)
+    figures = step(waveforms(STEP_LEVELS, step_responses({1: first_order(tau)}), offset=0.002))
+    print(figures)
+    assert figures["bw_khz"] == pytest.approx(8.0, rel=0.03)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+    assert figures["settle_err_mv"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_step_bandwidth_from_rise_of_2_2_tau():
+    tau = 20e-6
+    figures = step(waveforms(STEP_LEVELS, step_responses({1: first_order(tau)})))
+    assert figures["bw_khz"] == pytest.approx(0.35 / (2.2 * tau) * 1e-3, rel=0.03)
+
+
+def test_step_levels_averaged_over_whole_cycles():
+    figures = step(waveforms(STEP_LEVELS, step_responses(), offset=-0.003, ripple=0.004))
+    assert figures["settle_err_mv"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("worst, other", [(4, 8), (8, 4)])
+def test_step_worst_overshoot_in_either_order(worst, other):
+    special = {worst: second_order(0.15, 2e5), other: second_order(0.05, 2e5)}
+    figures = step(waveforms(STEP_LEVELS, step_responses(special)))
+    assert figures["overshoot_pct"] == pytest.approx(15.0, abs=0.5)
+
+
+def test_step_overshoot_read_on_falling_step():
+    figures = step(waveforms(STEP_LEVELS, step_responses({2: second_order(0.12, 2e5)})))
+    assert figures["overshoot_pct"] == pytest.approx(12.0, abs=0.5)
+
+
+@pytest.mark.parametrize("index", [1, 5])
+def test_step_output_moving_against_input_fails(index):
+    data = waveforms(STEP_LEVELS, step_responses())
+    start = RAMP + index * HOLD
+    moved = (data["time"] >= start) & (data["time"] < start + HOLD)
+    data["v(out)"][moved] -= 2 * (STEP_LEVELS[index] - STEP_LEVELS[index - 1])
+    with pytest.raises(MeasureError, match="output moved"):
+        step(data)
+
+
+def test_step_ripple_filling_the_band_fails():
+    with pytest.raises(MeasureError, match="ripple"):
+        step(waveforms(STEP_LEVELS, step_responses(), ripple=0.02))
+
+
+def test_step_level_not_settled_fails():
+    with pytest.raises(MeasureError, match="still moves"):
+        step(waveforms(STEP_LEVELS, step_responses({6: first_order(300e-6)})))
+
+
+def test_step_missing_level_fails():
+    levels = STEP_LEVELS[:-1]
+    with pytest.raises(MeasureError, match="5 steps"):
+        step(waveforms(levels, [first_order(5e-6)] * len(levels)))
+
+
+def test_step_without_up_step_at_mid_fails():
+    levels = [2 * MID - level for level in STEP_LEVELS]
+    with pytest.raises(MeasureError, match="up-steps from mid-supply"):
+        step(waveforms(levels, step_responses()))
+
+
+def test_slew_slopes_of_both_edges():
+    responses = [None, first_order(5e-6), linear(3e3), linear(2e3)]
+    figures = slew(waveforms(SLEW_LEVELS, responses))
+    print(figures)
+    assert figures["sr_rise_v_per_ms"] == pytest.approx(3.0, rel=0.02)
+    assert figures["sr_fall_v_per_ms"] == pytest.approx(2.0, rel=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_slew_levels_averaged_over_whole_cycles():
+    responses = [None, first_order(5e-6), linear(3e3), linear(2e3)]
+    figures = slew(waveforms(SLEW_LEVELS, responses, offset=0.004, ripple=0.004))
+    assert figures["settle_err_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_slew_of_first_order():
+    tau = 30e-6
+    figures = slew(waveforms(SLEW_LEVELS, [None, first_order(5e-6), first_order(tau), first_order(tau)]))
+    expected = 0.6 * 0.2 / (tau * math.log(4)) * 1e-3
+    assert figures["sr_rise_v_per_ms"] == pytest.approx(expected, rel=0.02)
+    assert figures["sr_fall_v_per_ms"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(0.10, 0.04, 10.0), (0.04, 0.10, 10.0)])
+def test_slew_worst_overshoot_in_either_order(rise, fall, worst):
+    responses = [None, first_order(5e-6), second_order(rise, 1e5), second_order(fall, 1e5)]
+    figures = slew(waveforms(SLEW_LEVELS, responses))
+    assert figures["overshoot_pct"] == pytest.approx(worst, abs=0.5)
+
+
+def test_slew_falling_step_given_as_rising_fails():
+    data = waveforms(SLEW_LEVELS, [None, first_order(5e-6), linear(3e3), linear(3e3)])
+    data["v(src)"] = 2 * MID - data["v(src)"]
+    with pytest.raises(MeasureError, match="output moved"):
+        slew(data)
+
+
+@pytest.mark.parametrize("measure", [step, slew])
+@pytest.mark.parametrize("name", ["v(out)", "v(src)", "v(xdut.rail_b)", "v(ref)"])
+def test_missing_column_fails(measure, name):
+    levels = STEP_LEVELS if measure is step else SLEW_LEVELS
+    data = waveforms(levels, [first_order(5e-6)] * len(levels))
+    del data[name]
+    with pytest.raises(MeasureError, match="no column"):
+        measure(data)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        read_data(os.path.join(CASES, "edges_garbled.data"))
+
+
+@pytest.mark.parametrize("name", ["step", "slew"])
+def test_garbled_file_prints_nothing(name, tmp_path, monkeypatch, capsys):
+    shutil.copy(os.path.join(CASES, "edges_garbled.data"), tmp_path / f"{name}.data")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["measure.py", name]) == 1
+    assert capsys.readouterr().out == ""
