@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
 
-.PHONY: sim pytest test plots clean
+.PHONY: sim pytest test results clean
 
 # run the follower at typical and print its figures
 sim:
@@ -18,9 +18,9 @@ pytest:
 test: pytest
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# draw the datasheet plots from a finished sign-off run
-plots:
-	$(PYTHON) docs/plots.py
+# write README's table of results from the last sign-off run
+results:
+	$(PYTHON) docs/results_table.py
 
 clean:
 	rm -rf build

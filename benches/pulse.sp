@@ -2,7 +2,7 @@
 .include cells/digota.spice
 * tcyc stays 1 s until the probe has measured the period, so the input holds at zero while
 * it is probed. vout holds out at mid-supply and its current is the charge of each pulse.
-.param tcyc=1 tramp=10u hold={1u+9*tcyc}
+.param tcyc=1 tramp=10u hold={1u+12*tcyc}
 .param tgrow={tramp+12*tcyc} tsweep={tgrow+1u+23*tcyc}
 
 * Use gear integration: the trapezoidal rule rings on the current of the held output.
@@ -58,7 +58,7 @@ set wr_vecnames
 if period > 0
   alterparam tcyc = $&period
   reset
-  let t_stop = 24e-6 + (12 + 23 + 13 * 9) * period
+  let t_stop = 24e-6 + (12 + 23 + 13 * 12) * period
   * Limit the step to period / 1000: the charge of a pulse of 1 % of the period then agrees
   * with a run at half the step to 0.5 %.
   let t_step = period / 1000

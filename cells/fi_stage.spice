@@ -6,10 +6,12 @@
 * ss, 0 C, 0.45 V).
 .subckt fi_stage in out vsp vsn rst vdd vss
 
-* signal device: L = 0.35 for current per unit of drain capacitance, WL = 5.6 um2 for matching
-xmp out in vsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* signal device, WL = 6.7 um2 for matching (A_VT 10.9 mV um). L = 0.42 balances two limits:
+* shorter leaves too little Vsg above the input at ff, 70 C to reach the restore threshold,
+* longer drops the stage out of the tail regime at ss, 0 C, mid-supply + 50 mV.
+xmp out in vsp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.42 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* lower half of the inverter, on the floating rail vsn
+* lower half of the inverter, on the floating rail vsn; minimum size, it carries no signal
 xmn out in vsn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset device: about 23 nA at ss, 0 C, 0.45 V, 0.5 us for the output node

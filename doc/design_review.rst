@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it at the
+worst corner, and was fixed where a case failed. A second reading of the plan added one case on
+the falling phase. The change of architecture that followed (the reset phase) was reviewed the
+same way, by simulating the cases below on the schematic. Each row names the test or run that
+covers the case; the project's results for each are in docs/review.md.
+
+Severity: *high* breaks a binding row or the function at some corner, *medium* costs margin or
+hides a failure from a bench, *low* costs time or clarity.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Phases flipped when the lagging stage crossed vdd/2; the leading stage carried its lead into
+       the next phase, so the pair integrated vd and the follower held two integrators.
+     - high
+     - A phase ends only when both stages have reached the driven rail (rail_sense into the
+       C-element).
+     - pulse bench, row pulse_growth (tt, ss_cold)
+   * - Rails driven hard to vdd and vss made each stage's ramp exponential in its input level, so
+       the phase gain grew from 0.25 at mid-supply to 2 to 5 at +-100 mV at ss_cold.
+     - high
+     - The rail driver is the tail current of the pair; g_ph <= 0.5 at mid-supply, <= 1 at every
+       level held; overshoot read on the raw output at mid-supply and +-50 mV.
+     - step bench, row stability (every corner); follow bench, row follow_ripple
+   * - Short pulses were swallowed by a decode gate's slow edges on a large driver gate, giving a
+       dead band of 2 to 10 mV.
+     - high
+     - Output stacks gated directly by the restore outputs; charge per pulse within 10 % of
+       I_drv dt down to 3 % of t_x, up and down matched.
+     - pulse bench, rows pulse_charge and pulse_match (tt, ss_cold)
+   * - The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
+       tt and still miss the level and corner dependence.
+     - medium
+     - The model carries every node from phase to phase, the rail as a state, currents from DC
+       tables of fi_stage.
+     - model rows (not built yet)
+   * - At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
+       and the limit cycle stopped; no locked corner combines these.
+     - high
+     - Sizing rule on rail leakage; follow and start-up at ff_hot with vdd = 0.45 V.
+     - rows follows_hot_low_supply, startup_hot_low_supply, startup_hot_low_supply_yield
+   * - Slew read on the cycle-averaged output turned 3 V/ms into 1.5 to 2.3 V/ms.
+     - medium
+     - Slew is the 20-80 % slope of the raw output.
+     - slew bench, rows slew_rise and slew_fall
+   * - Decks of fixed length run thousands of cycles at ff_hot and break the CI time.
+     - medium
+     - Every deck measures f_lc first and is sized in limit cycles.
+     - every bench (probe_cycles.inc); CI time in docs/budget.md
+   * - The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
+       driver slip moves model and transistors together).
+     - medium
+     - A decade slip on one FI nfet and on the pull-down; layout faults rebuild the extraction.
+     - [[fault]] entries; the circuit and layout faults are not planted yet
+   * - g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
+     - low
+     - g per cycle is 2 I_drv t_x / (n U_T C_L); f_lc >= 60 kHz at ss_cold.
+     - idd bench (f_lc at every corner)
+   * - The switching law and the netlists named polarities differently.
+     - low
+     - The law is written for a, b (stage above vdd/2); each netlist states its inversions.
+     - lut bench, row lut_logic
+   * - The offset budget left out restore_inv's threshold mismatch.
+     - medium
+     - Included, referred to the input.
+     - offset bench, row offset_sigma
+   * - A failed start-up could print a stale start_ok; step levels were not taken from the settled
+       output.
+     - medium
+     - start_ok prints 0 on a failure and needs 20 rail_b edges in the last 30 cycles; 10 % and
+       90 % from the settled levels.
+     - startup and step benches, with their measurement tests
+   * - The nfet-side ramp spreads only 8.5x from ss_cold to tt, so stability is not settled at the
+       slow corner alone.
+     - medium
+     - The stability row runs at every corner.
+     - step bench, row stability
+   * - At ss_cold with the input at mid-supply - 50 mV, the FI nfet alone sets the falling phase:
+       at 15 pA/um and 0.6 fF/um no width reaches t_x <= 7.7 us, so g_ph is about 2.3 and a 10 mV
+       step overshoots some 130 %.
+     - high
+     - The case held, and worse: the first cut's falling phase was 107 us at mid-supply and
+       276 us at mid-supply - 50 mV at ss_cold, and the cycle stopped at + 50 mV. The falling
+       phase is now a reset at full gate drive and carries no signal.
+     - follow and step benches at ss_cold; docs/budget.md
+
+Review of the reset-phase architecture
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Both stages are reset together, but their crossings differ by a few ns through mismatch;
+       the driver turns that into charge that does not follow the input.
+     - medium
+     - Both output stacks are enabled only in the rising phase.
+     - offset bench, row offset_sigma
+   * - rail_sense released the reset while the stage outputs were still at 0.1 to 0.3 V, so each
+       rising phase began from a different level (an integrating lead again).
+     - high
+     - Schmitt stage resized: rising trip near 0.72 vdd, falling trip near 0.4 vdd.
+     - pulse bench, row pulse_growth
+   * - The down pulse passes one inverter more than the up pulse (a from p), and the L = 0.5
+       pull-up spread between corners far more than the nfet pull-down (1.66x stronger at tt,
+       0.63x at ss_cold): down pulses were lost at tt and the follower sat 9 to 14 mV high at
+       mid-supply - 50 mV.
+     - high
+     - Pull-up at L = 0.35, which spreads as the nfets do; now 1.3 mV at tt. The one-inverter
+       skew remains (pulse_match 49.5 % at tt).
+     - pulse bench (rows pulse_charge, pulse_match); follow and step benches at mid-supply - 50 mV
+   * - The weak-inversion restore stage moves only some 4 n U_T past its trip, so with the trip
+       near vdd/2 it read the crossing after the leading stage had reached its rail: a 10.8 ns
+       difference reached the driver as 2 ns at ff_hot.
+     - high
+     - Threshold stage with a lower trip and more current at the trip; 4 ns in the same case.
+     - pulse bench; follow bench at ff_hot
+   * - In the tail regime the shared rail sits only the input pfets' Vsg above the input, some
+       60 mV at ff_hot with 16/0.35 devices, so below mid-supply the stage outputs cannot pass the
+       restore threshold in time; longer devices leave the tail regime at ss_cold + 50 mV.
+     - high
+     - Input pfets at L = 0.42 as a compromise: follows met at every locked corner; stability
+       21.4 % at ss_cold and the follower at ff_hot, 0.45 V (82 mV) remain open.
+     - rows follows, stability, follows_hot_low_supply
+   * - The pull-down's loop gain is highest at ss_cold (the nfet driver spreads less than the pfet
+       tail), and the stages lose headroom at mid-supply + 50 mV: a 10 mV down-step overshot
+       169 %.
+     - high
+     - Pull-down stacks narrowed; with the input pfets at L = 0.42 the case stands at 21.4 %
+       (open).
+     - step bench, row stability

@@ -1,0 +1,67 @@
+"""Write README's table of results from a finished sign-off run."""
+
+import csv
+import sys
+import tomllib
+from collections import OrderedDict
+
+RESULTS = "build/signoff/digota/spec/values.csv"
+LIMITS = ["signoff/digota.limits.toml", "signoff/digota.toml"]
+README = "README.md"
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+
+
+def limits():
+    """Each row's bound, unit and whether it is a stretch row, in the order written."""
+    rows = OrderedDict()
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                bound = f"<= {spec['max']:g}" if "max" in spec else f">= {spec['min']:g}"
+                rows[spec["name"]] = (bound, spec.get("unit", ""), spec.get("stretch", False), spec)
+    return rows
+
+
+def holds(spec, value):
+    return ("max" not in spec or value <= spec["max"]) and ("min" not in spec or value >= spec["min"])
+
+
+def table(values):
+    lines = ["| row | limit | figure | where | source | status |", "|---|---|---|---|---|---|"]
+    for name, (bound, unit, stretch, spec) in limits().items():
+        found = values.get(name, [])
+        if not found:
+            lines.append(f"| {name} | {bound} {unit} | none | | | not measured (see signoff/pending) |")
+            continue
+        figures = ", ".join(f"{float(value):.3g}" for _, value, _ in found)
+        where = ", ".join(where for where, _, _ in found)
+        sources = ", ".join(sorted({source for _, _, source in found}))
+        met = all(holds(spec, float(value)) for _, value, _ in found)
+        status = "met" if met else "missed (see signoff/pending)"
+        if stretch:
+            status += ", stretch"
+        lines.append(f"| {name} | {bound} {unit} | {figures} | {where} | {sources} | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    values = {}
+    with open(RESULTS) as handle:
+        for record in csv.DictReader(handle):
+            values.setdefault(record["row"], []).append((record["where"], record["value"], record["netlist"]))
+    print(f"results_table: read {sum(len(found) for found in values.values())} figures from {RESULTS}")
+    with open(README) as handle:
+        text = handle.read()
+    if BEGIN not in text or END not in text:
+        print(f"results_table: {README} has no {BEGIN} ... {END} block", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    with open(README, "w") as handle:
+        handle.write(f"{head}{BEGIN}\n{table(values)}\n{END}{tail}")
+    print(f"results_table: wrote the table into {README}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

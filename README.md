@@ -1,0 +1,86 @@
+# madcap-ota
+
+A nanowatt digital-based OTA for SKY130: the floating-inverter DIGOTA, built from
+nfet_01v8_lvt and pfet_01v8_lvt devices only. As a unity follower it drives 10 pF from a 0.45 to
+0.55 V supply, 0 to 70 C, for the always-on front end of a harvester-powered condition-monitoring
+node. It has no bias or reference inside: it self-oscillates, and the difference in timing
+between two floating-inverter stages on shared floating rails is turned into charge on the
+output.
+
+```
+ inp -->[fi_stage P]--fp--+-->[restore_inv P]--p--+------------------------+
+             ^  ^         +-->[rail_sense P]--sp--+                        v
+             |  | vsp,vsn                         +-->[cm_lut]--rail_b--+  [out_driver]--> out --+-- 10 pF
+             |  +-----------[rail_driver]<--------------------------+--+    ^                  |
+             |  v                                                           |                  |
+ inm -->[fi_stage M]--fm--+-->[restore_inv M]--m--+-------------------------+                  |
+  ^                       +-->[rail_sense M]--sm--+                                            |
+  +----------------------------- unity follower: inm = out ------------------------------------+
+```
+
+Each limit cycle has a rising phase, in which the rail pfet is the tail current of the two input
+pfets and the stage with the lower input crosses vdd/2 first, and a reset phase, in which both
+stage outputs are returned to vss at full gate drive. While exactly one stage is above vdd/2 the
+output driver moves out towards the other input. The datasheet (docs/datasheet.md) gives the
+ports, the phases and the changes from the published design.
+
+## Results
+
+The table below is written by `python3 docs/results_table.py` from `spec/values.csv` of the
+whole sign-off run that `make test` makes (build/signoff/digota/spec/). Every figure is from the
+schematic with estimated wire loads: nothing is drawn or extracted yet, and the model is not built.
+Rows that the specification states as extracted are judged on the schematic until the layout
+exists. Every row that is missed or not measured stands in signoff/pending with its reason.
+
+<!-- results begin -->
+| row | limit | figure | where | source | status |
+|---|---|---|---|---|---|
+| follower_bandwidth | >= 5 kHz | 9.04 | ss_cold | schematic | met |
+| slew_rise | >= 2 V/ms | 1.47 | ss_cold | schematic | missed (see signoff/pending) |
+| slew_fall | >= 2 V/ms | 1.27 | ss_cold | schematic | missed (see signoff/pending) |
+| supply_current | <= 200 nA | 150 | tt | schematic | met |
+| startup_yield | >= 0.95  | 1 | ss_cold, mean of 40 samples | schematic | met |
+| offset_sigma | <= 8 mV | 4.97 | tt, sigma of 40 samples | schematic | met |
+| supply_rejection | <= 3.2 mV | 0.624 | tt | schematic | met |
+| thd | <= 2 % | none | | | not measured (see signoff/pending) |
+| low_supply_follower | <= 25 mV | 11.3 | tt vdd=0.4 | schematic | met, stretch |
+| open_loop_gain | >= 40 dB | none | | | not measured (see signoff/pending) |
+| follows_typical | <= 25 mV | 1.3 | tt | schematic | met |
+| follows | <= 25 mV | 1.3, 0.0645, 20 | tt, ss_cold, ff_hot | schematic | met |
+| stability | <= 20 % | 1.42, 21.4, 6.69 | tt, ss_cold, ff_hot | schematic | missed (see signoff/pending) |
+| startup | >= 1  | 1, 1, 1 | tt, ss_cold, ff_hot | schematic | met |
+| lut_logic | <= 0  | 0, 0, 0 | tt, ss_cold, ff_hot | schematic | met |
+| model_agreement | <= 25 % | none | | | not measured (see signoff/pending) |
+| follow_ripple | <= 5 mV | 0.178, 0.281, 0.882 | tt, ss_cold, ff_hot | schematic | met |
+| follows_hot_low_supply | <= 25 mV | 81.9 | ff_hot vdd=0.45 | schematic | missed (see signoff/pending) |
+| startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | schematic | missed (see signoff/pending) |
+| pulse_growth | <= 1.1  | 1, 1 | tt, ss_cold | schematic | met |
+| pulse_charge | <= 3 % | 19, 14.3 | tt, ss_cold | schematic | missed (see signoff/pending) |
+| pulse_match | <= 10 % | 49.5, 3.87 | tt, ss_cold | schematic | missed (see signoff/pending) |
+| startup_hot_low_supply_yield | >= 0.95  | 0.025 | ff_hot vdd=0.45, mean of 40 samples | schematic | missed (see signoff/pending) |
+<!-- results end -->
+
+## Using it
+
+You need ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy and pytest, and
+`signoff`, the project's sign-off command. `signoff` runs the benches at the corners and holds
+each figure to the specification; only a run whose last line is SIGNOFF PASS is signed off. A run
+that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make sim` | runs the follower at the typical corner and prints err_mv, ripple_mv, f_lc_khz and idd_na |
+| `make test` | runs the measurement tests, then `signoff run signoff/digota.toml`, then prints signoff/pending |
+
+CI (.ci/run) installs what it uses and runs `make test`. The whole run takes about 7 minutes on
+8 cores (docs/budget.md).
+
+## Documents
+
+| file | content |
+|---|---|
+| docs/datasheet.md | ports, operation, changes from the published design |
+| docs/budget.md | first-cut and present figures against the plan's budgets |
+| docs/review.md | each design-review finding with the test that covers it and its result |
+| doc/design_review.rst | the review table: failing case, severity, fix, covering test |
+| docs/failures.md | design failures met, with cause and fix |

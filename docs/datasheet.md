@@ -1,0 +1,78 @@
+# DIGOTA datasheet
+
+The DIGOTA is a nanowatt digital-based OTA for SKY130 (sky130A, nfet_01v8_lvt and
+pfet_01v8_lvt only). Used as a unity follower it buffers slow vibration and strain signals into
+10 pF from a 0.45 to 0.55 V supply, 0 to 70 C. It has no bias, reference or resistor inside: it
+self-oscillates, and the difference in timing between two floating-inverter stages, held on
+shared floating rails, is turned into charge on the output.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| inp | input | non-inverting input (gate of the P stage's input pfet) |
+| inm | input | inverting input; tie to out for a follower |
+| out | output | tristate push-pull output, loaded by up to 10 pF |
+| vdd | supply | 0.45 to 0.55 V; also the n-wells |
+| vss | ground | also the substrate |
+
+## Operation
+
+Each limit cycle has two phases, set by the C-element output rail_b.
+
+1. **Rising phase (rail_b low).** The long rail pfet drives the shared rail vsp and is the tail
+   of the pair that the two input pfets form. The stage whose input is lower takes more of the
+   tail current and its output (fp or fm) crosses vdd/2 first. While exactly one stage is above
+   vdd/2, the output driver pulls out towards the other input: down when the P stage leads, up
+   when the M stage leads. The phase ends when both stages have passed about 0.72 vdd.
+2. **Reset phase (rail_b high).** A reset nfet on each stage output, gated by rail_b, returns both
+   outputs to vss at full gate drive, and the rail nfet drives vsn to vss. The output driver is
+   disabled. The phase ends when both stages are below about 0.4 vdd, and the next rising phase
+   starts from clean rails.
+
+The pulse width in the rising phase is proportional to the input difference, so the follower is a
+sampled first-order loop. Its gain per cycle is I_drv t_x / (n U_T C_L), t_x being the time
+from the phase start to the crossings.
+
+| block | file | function |
+|---|---|---|
+| fi_stage (x2) | cells/fi_stage.spice | input pfet on vsp, nfet on vsn, reset nfet |
+| restore_inv (x2) | cells/restore_inv.spice | vdd/2 crossing detector, three inversions |
+| rail_sense (x2) | cells/rail_sense.spice | Schmitt inverter, "this stage has reached its rail" |
+| cm_lut | cells/cm_lut.spice | C-element: rail_b falls when both stages are low, rises when both are high |
+| rail_driver | cells/rail_driver.spice | rail pfet (tail of the rising phase) and rail nfet |
+| out_driver | cells/out_driver.spice | push-pull stacks gated by the restore outputs and the phase |
+| digota | cells/digota.spice | the whole OTA, with estimated wire loads |
+
+## Changes from the published design
+
+The published design is the 180 nm, 0.4 V floating-inverter DIGOTA of *Design and Optimization
+of a Digital-Based Operational Transconductance Amplifier* (Politecnico di Torino, 2023),
+chapter 4. The changes and their reasons are listed below.
+
+| change | reason |
+|---|---|
+| A phase ends only when both stages have reached the driven rail (rail_sense into a C-element); the published circuit released the rails as soon as the stages differed. | A lead carried into the next phase made the input pair an integrator (design review R1). |
+| The rail devices are long and weak, and act as the tail current of the input pair rather than as switches. | The ramp rate then follows the tail, not the input's common mode (design review R2). |
+| The falling phase is a reset at full gate drive and carries no signal; only the rising phase modulates the output. | In SKY130 at 0.45 V and 0 C the lvt nfet at a gate drive of vdd/2 is some 100 times weaker than the lvt pfet, and its own capacitance fixes its ramp time: the first cut's falling phase took 107 us at mid-supply and stopped the limit cycle at mid-supply + 50 mV (docs/budget.md). |
+| The output stacks are enabled only in the rising phase. | Reset-phase crossings differ by mismatch alone and would add an input-independent charge. |
+| Output stacks are gated directly by the restore outputs, with no decode gate. | A decode gate's slow edges swallow short pulses (design review R3). |
+| Every gate is drawn with lvt devices, pfets at L >= 0.35 um. | The specification's device set for SKY130. |
+
+## Operating range
+
+The tail-current regime needs room for both the input pfet and the rail pfet between the input
+and vdd, and the stage outputs must be able to rise above the restore stage's threshold while
+both stages conduct. At the typical corner the follower holds its input within 1.3 mV from
+mid-supply - 50 mV to mid-supply + 50 mV, and within 11 mV at 0.4 V. Two ends of the range are
+not met yet: at ss, 0 C, 0.45 V a 10 mV step at mid-supply + 50 mV overshoots by 21 %, and at
+ff, 70 C, 0.45 V the output sits up to 82 mV above an input below mid-supply. The figures and
+the open items are in the README and signoff/pending.
+
+## Figures
+
+The README's table of results is the datasheet's table; it comes from the sign-off run named
+there and marks every figure as schematic. No figure is from an extracted layout yet, and no
+model has been built, so there is no THD, open-loop gain or noise figure yet. Noise, once the
+model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
+ngspice has no periodic noise analysis and its devices are silent in transient.

@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met in simulation, its cause and the fix. Figures are schematic figures
+from `signoff sim` runs, named by bench and corner.
+
+## The falling phase stalled at the slow corner
+The first cut, with the falling phase carried by the input stages' nfets, ran its limit cycle at
+4.2 kHz at ss, 0 C, 0.45 V (idd bench), with a 107 us falling phase at mid-supply and 276 us at
+mid-supply - 50 mV (follow bench). At mid-supply + 50 mV the cycle stopped after six edges and the
+output ran to 0.41 V. The lvt nfet at a gate drive of about vdd/2 gives some 30 pA/um there, while
+each um of it adds about 0.6 fF to the node that it must discharge, so no width helps. The
+falling phase now resets both stages at full gate drive (a reset nfet on each stage output, gated
+by rail_b), and only the rising phase, whose lvt pfet runs in the tail-current regime, carries the
+signal. The limit cycle is now 57 kHz at the slow corner.
+
+## Reset-phase pulses reached the output
+With the reset, both stages fall together, but their crossings differ by a few ns through
+mismatch, and the output driver turned that into charge that did not depend on the input. Both
+output stacks now carry a device enabled only in the rising phase (rail_b low).
+
+## Rail detection fired before the stages had reset
+A rail_sense with strong pfets and no hysteresis of the right sign released the falling phase
+while the stage outputs were still at 0.1 to 0.3 V, so each rising phase started from a
+different level. The Schmitt stage was resized (pfet stacks L = 0.5, nfet stacks and feedback
+W = 1) for a rising trip near 0.72 vdd and a falling trip near 0.4 vdd (0.2 vdd at ss, 0 C),
+checked with a slow triangle on the stage at the three corners.
+
+## Rail detection was too slow at the slow corner
+The first rail_sense (pfet stacks L = 2) took 6 us to report a reset stage and the C-element 4 us
+more at ss, 0 C, 0.45 V, longer than the rising phase. The shorter pfet stacks above fixed it.
+
+## Overshoot of down-steps at the slow corner
+With pull-down stacks twice as wide as now, a 10 mV down-step at mid-supply + 50 mV overshot by
+169 % at ss, 0 C (step bench): the first cycle after the step corrected 1.75 times the error. The
+nfet driver spreads less between corners than the pfet tail, so the pull-down's loop gain is
+highest at the slow corner, and the input stages lose headroom at that level. The pull-down
+stacks were narrowed, to W = 2.5, 2.5 and 4.2 um at present; the case now stands at 21.4 %, just
+over the 20 % limit, with the input pfets at L = 0.42 (below).
+
+## Slow settling below mid-supply at the typical corner
+With the pull-down narrowed, the follower at mid-supply - 50 mV settled 9 to 14 mV high at tt
+(step and follow benches), and at 0.45 V, tt it missed by 27 mV. The pulse bench showed why: the
+pull-up (pfets at L = 0.5) gave 839 nA at tt against 507 nA down, while at ss, 0 C it gave 29 nA
+against 47 nA, because the L = 0.5 pfet spreads far more between corners than the nfet. The
+pull-up now uses L = 0.35 pfets, which spread about as the nfets do: 396 nA up and 340 nA down at
+tt, 26 and 31 nA at ss, 0 C. The error at mid-supply - 50 mV, tt is now 1.3 mV.
+
+## Crossings compressed by the restore stage
+The restore_inv threshold stage runs in weak inversion, so its output moves only once the stage
+output is some 4 n U_T past the trip point. With the trip near vdd/2 the crossing was read high
+on the ramp, where the leading stage had already reached its rail and the lagging one had the
+whole tail current: at ff, 70 C a 10.8 ns difference between the stages reached the driver as
+2 ns, and the follower sat 43 to 50 mV high at mid-supply - 50 mV. The threshold stage now has
+a short, wide nfet (trip lower, more current at the trip) and a light second stage: the same
+case gives 4 ns. A trip lowered with a pfet of W/L = 0.42/4 left the stage unable to recover in
+the reset phase at ss, 0 C (the M restore output stuck low at a 50 mV input difference), so the
+pfet is 0.84/2.
+
+## Too little headroom above the input at ff, 70 C
+In the tail regime the shared rail sits at the input plus the Vsg that the input pfets need
+for the tail current. With 16/0.35 input pfets that Vsg is only some 60 mV at ff, 70 C, so
+for inputs below mid-supply the stage outputs could not rise past the restore stage's effective
+threshold until the rail was released. Longer input pfets (L = 0.5) fixed ff, 70 C but dropped
+ss, 0 C out of the tail regime at mid-supply + 50 mV, where the follower rang (283 % overshoot,
+70 mV ripple). L = 0.42 is the compromise: follows holds at every locked corner (20 mV worst, at
+ff_hot), stability is 21.4 % at ss_cold (open), and at ff, 70 C, 0.45 V the follower still sits
+82 mV high (open).
