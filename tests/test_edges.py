@@ -3,15 +3,12 @@
 import math
 import os
 import shutil
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-
-from edges import slew, step  # noqa: E402
-from measure import MeasureError, main, read_data  # noqa: E402
+from edges import slew, step
+from measure import MeasureError, main, read_data
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 0.45

@@ -1,15 +1,12 @@
 """Look-up logic measurement."""
 
 import os
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-
-from logic import lut  # noqa: E402
-from measure import MeasureError, main, read_data  # noqa: E402
+from logic import lut
+from measure import MeasureError, main, read_data
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 0.45

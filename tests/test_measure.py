@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import measure  # noqa: E402
+import measure
 
 VDD = 0.5
 

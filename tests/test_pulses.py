@@ -2,15 +2,12 @@
 
 import os
 import shutil
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-
-from measure import MeasureError, main, read_data  # noqa: E402
-from pulses import pulse, shortest_holding  # noqa: E402
+from measure import MeasureError, main, read_data
+from pulses import pulse, shortest_holding
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 0.5
