@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
 
-.PHONY: sim pytest test results clean
+.PHONY: sim pytest test results plots clean
 
 # run the follower at typical and print its figures
 sim:
@@ -21,6 +21,10 @@ test: pytest
 # write README's table of results from the last sign-off run
 results:
 	$(PYTHON) docs/results_table.py
+
+# draw the datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) docs/plots.py
 
 clean:
 	rm -rf build

@@ -14,14 +14,14 @@ xmpe rise rail_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.2
 xmne rise rail_b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pull-up stack: 26 nA at ss, 0 C, 0.45 V and 396 nA at tt with out at vdd/2. L = 0.35
-* spreads between corners about as the nfets do, which keeps up and down within 1.2x.
+* spreads between corners about as the nfets do, which keeps up and down within 1.4x.
 xmpu0 pe rail_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xmpu1 pu a pe vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.35 ad=0.13 as=0.13 pd=1.48 ps=1.48
 xmpu2 out m pu vdd sky130_fd_pr__pfet_01v8_lvt w=0.45 l=0.35 ad=0.13 as=0.13 pd=1.48 ps=1.48
 
-* pull-down stack: 31 nA at ss, 0 C and 340 nA at tt with out at vdd/2; wider overshoots
+* pull-down stack: 25 nA at ss, 0 C and 280 nA at tt with out at vdd/2; wider overshoots
 * a down-step at mid-supply + 50 mV at ss, 0 C
-xmnd2 out a nd vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.08 ps=6.08
-xmnd1 nd m ne vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.08 ps=6.08
-xmnd0 ne rise vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.5 ad=1.22 as=1.22 pd=9.58 ps=9.58
+xmnd2 out a nd vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=5.28 ps=5.28
+xmnd1 nd m ne vss sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=5.28 ps=5.28
+xmnd0 ne rise vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=8.08 ps=8.08
 .ends

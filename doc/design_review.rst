@@ -121,8 +121,8 @@ Review of the reset-phase architecture
        0.63x at ss_cold): down pulses were lost at tt and the follower sat 9 to 14 mV high at
        mid-supply - 50 mV.
      - high
-     - Pull-up at L = 0.35, which spreads as the nfets do; now 1.3 mV at tt. The one-inverter
-       skew remains (pulse_match 49.5 % at tt).
+     - Pull-up at L = 0.35, which spreads as the nfets do; now 1.7 mV at tt. The one-inverter
+       skew remains (pulse_match 70.6 % at tt).
      - pulse bench (rows pulse_charge, pulse_match); follow and step benches at mid-supply - 50 mV
    * - The weak-inversion restore stage moves only some 4 n U_T past its trip, so with the trip
        near vdd/2 it read the crossing after the leading stage had reached its rail: a 10.8 ns
@@ -134,13 +134,13 @@ Review of the reset-phase architecture
        60 mV at ff_hot with 16/0.35 devices, so below mid-supply the stage outputs cannot pass the
        restore threshold in time; longer devices leave the tail regime at ss_cold + 50 mV.
      - high
-     - Input pfets at L = 0.42 as a compromise: follows met at every locked corner; stability
-       21.4 % at ss_cold and the follower at ff_hot, 0.45 V (82 mV) remain open.
+     - Input pfets at L = 0.42 as a compromise: follows met at every locked corner (22.4 mV
+       worst); the follower at ff_hot, 0.45 V (90 mV) remains open.
      - rows follows, stability, follows_hot_low_supply
    * - The pull-down's loop gain is highest at ss_cold (the nfet driver spreads less than the pfet
        tail), and the stages lose headroom at mid-supply + 50 mV: a 10 mV down-step overshot
        169 %.
      - high
-     - Pull-down stacks narrowed; with the input pfets at L = 0.42 the case stands at 21.4 %
-       (open).
+     - Pull-down stacks narrowed; 4.0 % now, at the cost of slew (1.05 V/ms falling at
+       ss_cold, open).
      - step bench, row stability

@@ -35,28 +35,28 @@ exists. Every row that is missed or not measured stands in signoff/pending with 
 <!-- results begin -->
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| follower_bandwidth | >= 5 kHz | 9.04 | ss_cold | schematic | met |
-| slew_rise | >= 2 V/ms | 1.47 | ss_cold | schematic | missed (see signoff/pending) |
-| slew_fall | >= 2 V/ms | 1.27 | ss_cold | schematic | missed (see signoff/pending) |
-| supply_current | <= 200 nA | 150 | tt | schematic | met |
+| follower_bandwidth | >= 5 kHz | 9.03 | ss_cold | schematic | met |
+| slew_rise | >= 2 V/ms | 1.45 | ss_cold | schematic | missed (see signoff/pending) |
+| slew_fall | >= 2 V/ms | 1.05 | ss_cold | schematic | missed (see signoff/pending) |
+| supply_current | <= 200 nA | 148 | tt | schematic | met |
 | startup_yield | >= 0.95  | 1 | ss_cold, mean of 40 samples | schematic | met |
-| offset_sigma | <= 8 mV | 4.97 | tt, sigma of 40 samples | schematic | met |
-| supply_rejection | <= 3.2 mV | 0.624 | tt | schematic | met |
+| offset_sigma | <= 8 mV | 4.96 | tt, sigma of 40 samples | schematic | met |
+| supply_rejection | <= 3.2 mV | 0.854 | tt | schematic | met |
 | thd | <= 2 % | none | | | not measured (see signoff/pending) |
-| low_supply_follower | <= 25 mV | 11.3 | tt vdd=0.4 | schematic | met, stretch |
+| low_supply_follower | <= 25 mV | 14.8 | tt vdd=0.4 | schematic | met, stretch |
 | open_loop_gain | >= 40 dB | none | | | not measured (see signoff/pending) |
-| follows_typical | <= 25 mV | 1.3 | tt | schematic | met |
-| follows | <= 25 mV | 1.3, 0.0645, 20 | tt, ss_cold, ff_hot | schematic | met |
-| stability | <= 20 % | 1.42, 21.4, 6.69 | tt, ss_cold, ff_hot | schematic | missed (see signoff/pending) |
+| follows_typical | <= 25 mV | 1.68 | tt | schematic | met |
+| follows | <= 25 mV | 1.68, 0.141, 22.4 | tt, ss_cold, ff_hot | schematic | met |
+| stability | <= 20 % | 1.03, 3.96, 6.82 | tt, ss_cold, ff_hot | schematic | met |
 | startup | >= 1  | 1, 1, 1 | tt, ss_cold, ff_hot | schematic | met |
 | lut_logic | <= 0  | 0, 0, 0 | tt, ss_cold, ff_hot | schematic | met |
 | model_agreement | <= 25 % | none | | | not measured (see signoff/pending) |
-| follow_ripple | <= 5 mV | 0.178, 0.281, 0.882 | tt, ss_cold, ff_hot | schematic | met |
-| follows_hot_low_supply | <= 25 mV | 81.9 | ff_hot vdd=0.45 | schematic | missed (see signoff/pending) |
+| follow_ripple | <= 5 mV | 0.147, 0.24, 0.905 | tt, ss_cold, ff_hot | schematic | met |
+| follows_hot_low_supply | <= 25 mV | 90.1 | ff_hot vdd=0.45 | schematic | missed (see signoff/pending) |
 | startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | schematic | missed (see signoff/pending) |
 | pulse_growth | <= 1.1  | 1, 1 | tt, ss_cold | schematic | met |
-| pulse_charge | <= 3 % | 19, 14.3 | tt, ss_cold | schematic | missed (see signoff/pending) |
-| pulse_match | <= 10 % | 49.5, 3.87 | tt, ss_cold | schematic | missed (see signoff/pending) |
+| pulse_charge | <= 3 % | 18.9, 14.3 | tt, ss_cold | schematic | missed (see signoff/pending) |
+| pulse_match | <= 10 % | 70.6, 18.1 | tt, ss_cold | schematic | missed (see signoff/pending) |
 | startup_hot_low_supply_yield | >= 0.95  | 0.025 | ff_hot vdd=0.45, mean of 40 samples | schematic | missed (see signoff/pending) |
 <!-- results end -->
 

@@ -39,12 +39,12 @@ leave the rail pfet as the tail (see the datasheet).
 
 | figure | tt | ss_cold | ff_hot | budget | bench |
 |---|---|---|---|---|---|
-| f_lc | 1252 kHz | 57.5 kHz | 5685 kHz | >= 60 kHz ss_cold, <= 3 MHz tt, <= 20 MHz ff_hot | follow |
+| f_lc | 1251 kHz | 57.5 kHz | 5683 kHz | >= 60 kHz ss_cold, <= 3 MHz tt, <= 20 MHz ff_hot | follow |
 | I_drv up, out at vdd/2 | 396 nA | 26 nA | | >= 43 nA ss_cold | pulse |
-| I_drv down, out at vdd/2 | 340 nA | 31 nA | | >= 43 nA ss_cold | pulse |
+| I_drv down, out at vdd/2 | 280 nA | 25 nA | | >= 43 nA ss_cold | pulse |
 | t_x (phase start to the crossings) | 0.30 us | 7.2 us | | <= 4.1 us ss_cold | pulse |
-| I_dd | 150 nA | 5.6 nA | 1126 nA | <= 140 nA tt | idd (tt), follow (ss_cold, ff_hot) |
-| follower bandwidth | 54 kHz | 9.0 kHz | 139 kHz | >= 8 kHz ss_cold | step |
+| I_dd | 148 nA | 5.5 nA | 1114 nA | <= 140 nA tt | idd (tt), follow (ss_cold, ff_hot) |
+| follower bandwidth | 54 kHz | 9.0 kHz | 122 kHz | >= 8 kHz ss_cold | step |
 
 These figures are printed by the benches named, in the whole sign-off run that README's table
 comes from (`make test`, build/signoff/digota/spec/BENCH/CORNER/post.log). f_lc at
@@ -52,10 +52,10 @@ ss_cold is just under the 60 kHz target, t_x is longer than budgeted and the dri
 smaller, but the loop gain per cycle, I_drv t_x / (n U_T C_L), is what the budget aims at: the
 bandwidth at ss_cold is 9 kHz against a target of 8 kHz. The driver currents are below the slew
 budget's 43 nA, so the slew rows are missed (signoff/pending); they were cut to hold the
-overshoot at mid-supply + 50 mV at ss_cold.
+overshoot at mid-supply + 50 mV at ss_cold (4.0 % now, 21.4 % with the pull-down 20 % wider).
 
 ## CI time
 
-The whole `signoff run signoff/digota.toml` took 7 min 2 s of wall time on 8 cores (53 min of
-CPU), of which the 40-sample offset and start-up rows are the largest part; the aim is 30
+The whole `signoff run signoff/digota.toml` took 7 min 9 s of wall time on 8 cores (about 53 min
+of CPU), and .ci/run on a clean clone 7 min 21 s in all, of which the 40-sample offset and start-up rows are the largest part; the aim is 30
 minutes. The longest single bench is follow at ss_cold, about 1 minute.

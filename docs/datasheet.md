@@ -63,10 +63,10 @@ chapter 4. The changes and their reasons are listed below.
 
 The tail-current regime needs room for both the input pfet and the rail pfet between the input
 and vdd, and the stage outputs must be able to rise above the restore stage's threshold while
-both stages conduct. At the typical corner the follower holds its input within 1.3 mV from
-mid-supply - 50 mV to mid-supply + 50 mV, and within 11 mV at 0.4 V. Two ends of the range are
-not met yet: at ss, 0 C, 0.45 V a 10 mV step at mid-supply + 50 mV overshoots by 21 %, and at
-ff, 70 C, 0.45 V the output sits up to 82 mV above an input below mid-supply. The figures and
+both stages conduct. At the typical corner the follower holds its input within 1.7 mV from
+mid-supply - 50 mV to mid-supply + 50 mV, and within 15 mV at 0.4 V. At ff, 70 C it holds
+within 22 mV at 0.55 V, but at 0.45 V the output sits up to 90 mV above an input below
+mid-supply, which is not met yet. The figures and
 the open items are in the README and signoff/pending.
 
 ## Figures
@@ -76,3 +76,15 @@ there and marks every figure as schematic. No figure is from an extracted layout
 model has been built, so there is no THD, open-loop gain or noise figure yet. Noise, once the
 model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Plots
+
+The plots are drawn by `make plots` (docs/plots.py) from the waveforms of the same sign-off run
+as the README's table, on the schematic.
+
+| plot | content |
+|---|---|
+| docs/step_tt.png | 10 mV steps at mid-supply and mid-supply +-50 mV, tt |
+| docs/step_ss_cold.png | the same steps at ss, 0 C, 0.45 V |
+| docs/step_ss_cold_zoom.png | the case that sets the pull-down size: the down-step at mid-supply + 50 mV, ss, 0 C (0.4 % overshoot; 21 % with the pull-down 20 % wider) |
+| docs/slew_ss_cold.png | 200 mV steps up and down at ss, 0 C, 0.45 V |

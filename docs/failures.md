@@ -34,8 +34,8 @@ With pull-down stacks twice as wide as now, a 10 mV down-step at mid-supply + 50
 169 % at ss, 0 C (step bench): the first cycle after the step corrected 1.75 times the error. The
 nfet driver spreads less between corners than the pfet tail, so the pull-down's loop gain is
 highest at the slow corner, and the input stages lose headroom at that level. The pull-down
-stacks were narrowed, to W = 2.5, 2.5 and 4.2 um at present; the case now stands at 21.4 %, just
-over the 20 % limit, with the input pfets at L = 0.42 (below).
+stacks were narrowed in steps; with the input pfets at L = 0.42 (below) and the stacks at W = 2.1,
+2.1 and 3.5 um the case gives 4.0 %. At 2.5, 2.5 and 4.2 um it gave 21.4 %.
 
 ## Slow settling below mid-supply at the typical corner
 With the pull-down narrowed, the follower at mid-supply - 50 mV settled 9 to 14 mV high at tt
@@ -43,7 +43,8 @@ With the pull-down narrowed, the follower at mid-supply - 50 mV settled 9 to 14 
 pull-up (pfets at L = 0.5) gave 839 nA at tt against 507 nA down, while at ss, 0 C it gave 29 nA
 against 47 nA, because the L = 0.5 pfet spreads far more between corners than the nfet. The
 pull-up now uses L = 0.35 pfets, which spread about as the nfets do: 396 nA up and 340 nA down at
-tt, 26 and 31 nA at ss, 0 C. The error at mid-supply - 50 mV, tt is now 1.3 mV.
+tt, 26 and 31 nA at ss, 0 C (the pull-down was later narrowed to 280 nA at tt and 25 nA at ss,
+0 C). The error at mid-supply - 50 mV, tt is now 1.7 mV.
 
 ## Crossings compressed by the restore stage
 The restore_inv threshold stage runs in weak inversion, so its output moves only once the stage
@@ -62,6 +63,6 @@ for the tail current. With 16/0.35 input pfets that Vsg is only some 60 mV at ff
 for inputs below mid-supply the stage outputs could not rise past the restore stage's effective
 threshold until the rail was released. Longer input pfets (L = 0.5) fixed ff, 70 C but dropped
 ss, 0 C out of the tail regime at mid-supply + 50 mV, where the follower rang (283 % overshoot,
-70 mV ripple). L = 0.42 is the compromise: follows holds at every locked corner (20 mV worst, at
-ff_hot), stability is 21.4 % at ss_cold (open), and at ff, 70 C, 0.45 V the follower still sits
-82 mV high (open).
+70 mV ripple). L = 0.42 is the compromise: follows holds at every locked corner (22.4 mV worst, at
+ff_hot) and stability is 4.0 % at ss_cold, but at ff, 70 C, 0.45 V the follower still sits
+90 mV high (open).
