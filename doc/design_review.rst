@@ -7,6 +7,9 @@ the falling phase. The change of architecture that followed (the reset phase) wa
 same way, by simulating the cases below on the schematic. Each row names the test or run that
 covers the case; the project's results for each are in docs/review.md.
 
+Labels: R for the review's main findings, L for its lesser points, S for the second
+reading, A for the review of the reset phase.
+
 Severity: *high* breaks a binding row or the function at some corner, *medium* costs margin or
 hides a failure from a bench, *low* costs time or clarity.
 
@@ -21,72 +24,73 @@ Review of the plan
      - Severity
      - Fix, or the reason for none
      - Covered by
-   * - Phases flipped when the lagging stage crossed vdd/2; the leading stage carried its lead into
+   * - R1. Phases flipped when the lagging stage crossed vdd/2; the leading stage carried its lead into
        the next phase, so the pair integrated vd and the follower held two integrators.
      - high
      - A phase ends only when both stages have reached the driven rail (rail_sense into the
        C-element).
      - pulse bench, row pulse_growth (tt, ss_cold)
-   * - Rails driven hard to vdd and vss made each stage's ramp exponential in its input level, so
+   * - R2. Rails driven hard to vdd and vss made each stage's ramp exponential in its input level, so
        the phase gain grew from 0.25 at mid-supply to 2 to 5 at +-100 mV at ss_cold.
      - high
      - The rail driver is the tail current of the pair; g_ph <= 0.5 at mid-supply, <= 1 at every
        level held; overshoot read on the raw output at mid-supply and +-50 mV.
      - step bench, row stability (every corner); follow bench, row follow_ripple
-   * - Short pulses were swallowed by a decode gate's slow edges on a large driver gate, giving a
+   * - R3. Short pulses were swallowed by a decode gate's slow edges on a large driver gate, giving a
        dead band of 2 to 10 mV.
      - high
      - Output stacks gated directly by the restore outputs; charge per pulse within 10 % of
        I_drv dt down to 3 % of t_x, up and down matched.
      - pulse bench, rows pulse_charge and pulse_match (tt, ss_cold)
-   * - The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
+   * - R4. The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
        tt and still miss the level and corner dependence.
      - medium
      - The model carries every node from phase to phase, the rail as a state, currents from DC
        tables of fi_stage.
      - model rows (not built yet)
-   * - At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
+   * - R5. At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
        and the limit cycle stopped; no locked corner combines these.
      - high
      - Sizing rule on rail leakage; follow and start-up at ff_hot with vdd = 0.45 V.
      - rows follows_hot_low_supply, startup_hot_low_supply, startup_hot_low_supply_yield
-   * - Slew read on the cycle-averaged output turned 3 V/ms into 1.5 to 2.3 V/ms.
+   * - R6. Slew read on the cycle-averaged output turned 3 V/ms into 1.5 to 2.3 V/ms.
      - medium
      - Slew is the 20-80 % slope of the raw output.
      - slew bench, rows slew_rise and slew_fall
-   * - Decks of fixed length run thousands of cycles at ff_hot and break the CI time.
+   * - R7. Decks of fixed length run thousands of cycles at ff_hot and break the CI time.
      - medium
      - Every deck measures f_lc first and is sized in limit cycles.
      - every bench (probe_cycles.inc); CI time in docs/budget.md
-   * - The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
+   * - R8. The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
        driver slip moves model and transistors together).
      - medium
-     - A decade slip on one FI nfet and on the pull-down; layout faults rebuild the extraction.
-     - [[fault]] entries; the circuit and layout faults are not planted yet
-   * - g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
+     - A decade slip on one input stage's signal device (the pfet since the reset phase) and on
+       the pull-down; layout faults rebuild the extraction.
+     - [[fault]] entries; the logic fault is planted, the circuit and layout faults not yet
+   * - L1. g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
      - low
      - g per cycle is 2 I_drv t_x / (n U_T C_L); f_lc >= 60 kHz at ss_cold.
      - idd bench (f_lc at every corner)
-   * - The switching law and the netlists named polarities differently.
+   * - L2. The switching law and the netlists named polarities differently.
      - low
      - The law is written for a, b (stage above vdd/2); each netlist states its inversions.
      - lut bench, row lut_logic
-   * - The offset budget left out restore_inv's threshold mismatch.
+   * - L3. The offset budget left out restore_inv's threshold mismatch.
      - medium
      - Included, referred to the input.
      - offset bench, row offset_sigma
-   * - A failed start-up could print a stale start_ok; step levels were not taken from the settled
+   * - L4. A failed start-up could print a stale start_ok; step levels were not taken from the settled
        output.
      - medium
      - start_ok prints 0 on a failure and needs 20 rail_b edges in the last 30 cycles; 10 % and
        90 % from the settled levels.
      - startup and step benches, with their measurement tests
-   * - The nfet-side ramp spreads only 8.5x from ss_cold to tt, so stability is not settled at the
+   * - L5. The nfet-side ramp spreads only 8.5x from ss_cold to tt, so stability is not settled at the
        slow corner alone.
      - medium
      - The stability row runs at every corner.
      - step bench, row stability
-   * - At ss_cold with the input at mid-supply - 50 mV, the FI nfet alone sets the falling phase:
+   * - S1. At ss_cold with the input at mid-supply - 50 mV, the FI nfet alone sets the falling phase:
        at 15 pA/um and 0.6 fF/um no width reaches t_x <= 7.7 us, so g_ph is about 2.3 and a 10 mV
        step overshoots some 130 %.
      - high
@@ -106,17 +110,17 @@ Review of the reset-phase architecture
      - Severity
      - Fix, or the reason for none
      - Covered by
-   * - Both stages are reset together, but their crossings differ by a few ns through mismatch;
+   * - A1. Both stages are reset together, but their crossings differ by a few ns through mismatch;
        the driver turns that into charge that does not follow the input.
      - medium
      - Both output stacks are enabled only in the rising phase.
      - offset bench, row offset_sigma
-   * - rail_sense released the reset while the stage outputs were still at 0.1 to 0.3 V, so each
+   * - A2. rail_sense released the reset while the stage outputs were still at 0.1 to 0.3 V, so each
        rising phase began from a different level (an integrating lead again).
      - high
      - Schmitt stage resized: rising trip near 0.72 vdd, falling trip near 0.4 vdd.
      - pulse bench, row pulse_growth
-   * - The down pulse passes one inverter more than the up pulse (a from p), and the L = 0.5
+   * - A3. The down pulse passes one inverter more than the up pulse (a from p), and the L = 0.5
        pull-up spread between corners far more than the nfet pull-down (1.66x stronger at tt,
        0.63x at ss_cold): down pulses were lost at tt and the follower sat 9 to 14 mV high at
        mid-supply - 50 mV.
@@ -124,20 +128,20 @@ Review of the reset-phase architecture
      - Pull-up at L = 0.35, which spreads as the nfets do; now 1.7 mV at tt. The one-inverter
        skew remains (pulse_match 70.6 % at tt).
      - pulse bench (rows pulse_charge, pulse_match); follow and step benches at mid-supply - 50 mV
-   * - The weak-inversion restore stage moves only some 4 n U_T past its trip, so with the trip
+   * - A4. The weak-inversion restore stage moves only some 4 n U_T past its trip, so with the trip
        near vdd/2 it read the crossing after the leading stage had reached its rail: a 10.8 ns
        difference reached the driver as 2 ns at ff_hot.
      - high
      - Threshold stage with a lower trip and more current at the trip; 4 ns in the same case.
      - pulse bench; follow bench at ff_hot
-   * - In the tail regime the shared rail sits only the input pfets' Vsg above the input, some
+   * - A5. In the tail regime the shared rail sits only the input pfets' Vsg above the input, some
        60 mV at ff_hot with 16/0.35 devices, so below mid-supply the stage outputs cannot pass the
        restore threshold in time; longer devices leave the tail regime at ss_cold + 50 mV.
      - high
      - Input pfets at L = 0.42 as a compromise: follows met at every locked corner (22.4 mV
        worst); the follower at ff_hot, 0.45 V (90 mV) remains open.
      - rows follows, stability, follows_hot_low_supply
-   * - The pull-down's loop gain is highest at ss_cold (the nfet driver spreads less than the pfet
+   * - A6. The pull-down's loop gain is highest at ss_cold (the nfet driver spreads less than the pfet
        tail), and the stages lose headroom at mid-supply + 50 mV: a 10 mV down-step overshot
        169 %.
      - high

@@ -1,7 +1,7 @@
 * limit-cycle probe
 * Sets the constant vector period from rail_b's rising edges after the supply ramp. The probe
 * grows fourfold until it holds six edges, so a fast corner stays short; period stays 0 if the
-* limit cycle never starts within 5 ms.
+* limit cycle never starts within the 6 ms of the longest probe.
 let period = 0
 let t_probe = 24u
 let tries = 0
