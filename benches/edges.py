@@ -2,14 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, crossings, mean_between, plateaus, whole_cycles
-
-
-def column(data, name):
-    """One named column of the waveform data."""
-    if name not in data:
-        raise MeasureError(f"no column {name} in the waveform data")
-    return data[name]
+from measure import MeasureError, column, crossings, mean_between, plateaus, whole_cycles
 
 
 def held_levels(data, average, drift):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, column
 
 # a logic level counts only beyond these shares of vdd
 LOW, HIGH = 0.2, 0.8
@@ -27,12 +27,6 @@ NEEDED = {
     ((1, 0), 0, (1, 1)), ((1, 0), 0, (0, 0)),
     ((0, 0), 1, (1, 1)), ((1, 1), 0, (0, 0)),
 }
-
-
-def column(data, name):
-    if name not in data:
-        raise MeasureError(f"no column {name}")
-    return data[name]
 
 
 def input_states(time, plus, minus, vdd):

@@ -29,6 +29,13 @@ def read_data(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
+def column(data, name):
+    """One named column of the waveform data."""
+    if name not in data:
+        raise MeasureError(f"no column {name} in the waveform data")
+    return data[name]
+
+
 def crossings(time, wave, level, rising=True):
     """Times at which wave crosses level in the given direction, interpolated."""
     above = wave > level
@@ -68,10 +75,10 @@ def whole_cycles(edges, start, stop, count):
 
 def follow(data, average=20, ripple=10):
     """Worst settled error, worst raw ripple and the limit-cycle frequency at mid-supply."""
-    time, out = data["time"], data["v(out)"]
-    half = float(np.median(data["v(ref)"]))
-    edges = crossings(time, data["v(xdut.rail_b)"], half)
-    levels = plateaus(time, data["v(src)"], min_length=10e-6)
+    time, out = column(data, "time"), column(data, "v(out)")
+    half = float(np.median(column(data, "v(ref)")))
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
+    levels = plateaus(time, column(data, "v(src)"), min_length=10e-6)
     levels = [level for level in levels if level[2] > half / 2]
     if len(levels) != 3:
         raise MeasureError(f"{len(levels)} input levels found, 3 expected")
@@ -84,7 +91,7 @@ def follow(data, average=20, ripple=10):
         ripples.append(float(np.ptp(out[window])))
         if abs(level - half) < 1e-3:
             frequency = ripple / (last - first)
-            supply = -mean_between(time, data["i(vdd)"], first, last)
+            supply = -mean_between(time, column(data, "i(vdd)"), first, last)
     if frequency is None:
         raise MeasureError("no input level at mid-supply")
     return {
@@ -96,26 +103,26 @@ def follow(data, average=20, ripple=10):
 
 
 def settled(data, average=20, drift=0.5e-3):
-    """Mean output, input and supply current over the last whole cycles, and the cycle rate.
+    """Mean output and input over the last whole cycles, their window, and the cycle rate.
 
     The output must have settled: its mean over the last cycles may differ from that over
     the cycles before by no more than drift, else the figure is not decided.
     """
-    time = data["time"]
-    edges = crossings(time, data["v(xdut.rail_b)"], float(np.median(data["v(ref)"])))
+    time, out = column(data, "time"), column(data, "v(out)")
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), float(np.median(column(data, "v(ref)"))))
     earlier, first = whole_cycles(edges, time[0], time[-1], 2 * average)
     first, last = whole_cycles(edges, time[0], time[-1], average)
-    change = mean_between(time, data["v(out)"], first, last) - mean_between(time, data["v(out)"], earlier, first)
+    level = mean_between(time, out, first, last)
+    change = level - mean_between(time, out, earlier, first)
     if abs(change) > drift:
         raise MeasureError(f"output still moves {1e3 * change:.3g} mV over the last {average} cycles")
-    figures = {
-        "out": mean_between(time, data["v(out)"], first, last),
-        "in": mean_between(time, data["v(src)"], first, last),
+    return {
+        "out": level,
+        "in": mean_between(time, column(data, "v(src)"), first, last),
         "f_lc": average / (last - first),
+        "first": first,
+        "last": last,
     }
-    if "i(vdd)" in data:
-        figures["idd"] = -mean_between(time, data["i(vdd)"], first, last)
-    return figures
 
 
 def offset(data):
@@ -127,14 +134,15 @@ def offset(data):
 def idd(data):
     """Supply current over whole limit cycles at mid-supply."""
     levels = settled(data)
-    return {"idd_na": 1e9 * levels["idd"], "f_lc_khz": 1e-3 * levels["f_lc"]}
+    supply = -mean_between(column(data, "time"), column(data, "i(vdd)"), levels["first"], levels["last"])
+    return {"idd_na": 1e9 * supply, "f_lc_khz": 1e-3 * levels["f_lc"]}
 
 
 def startup(data, window=30, needed=20, limit=0.025):
     """Whether the limit cycle still runs at the end and the output holds mid-supply."""
-    time, out = data["time"], data["v(out)"]
-    half = float(np.median(data["v(ref)"]))
-    edges = crossings(time, data["v(xdut.rail_b)"], half)
+    time, out = column(data, "time"), column(data, "v(out)")
+    half = float(np.median(column(data, "v(ref)")))
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
     stop = float(time[-1])
     if len(edges) > 2:
         period = float(np.median(np.diff(edges)))
@@ -142,7 +150,7 @@ def startup(data, window=30, needed=20, limit=0.025):
     else:
         first = stop - (stop - float(time[0])) / 5
     running = int(np.count_nonzero(edges >= first)) >= needed
-    error = abs(mean_between(time, out, first, stop) - mean_between(time, data["v(src)"], first, stop))
+    error = abs(mean_between(time, out, first, stop) - mean_between(time, column(data, "v(src)"), first, stop))
     return {
         "start_ok": 1.0 if running and error <= limit else 0.0,
         "start_err_mv": 1e3 * error,
@@ -152,16 +160,16 @@ def startup(data, window=30, needed=20, limit=0.025):
 
 def psr(data, average=20):
     """Move of the settled output for the supply step, and its ratio to the step."""
-    time, supply = data["time"], data["v(vdd)"]
+    time, supply = column(data, "time"), column(data, "v(vdd)")
     low, high = float(np.min(supply[time > time[-1] / 10])), float(np.max(supply))
     if high - low < 0.05:
         raise MeasureError(f"supply moves {high - low:.3g} V, no step found")
     step = float(crossings(time, supply, (low + high) / 2)[0])
-    edges = crossings(time, data["v(xdut.rail_b)"], float(np.median(data["v(ref)"])))
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), float(np.median(column(data, "v(ref)"))))
     before = whole_cycles(edges, time[0], step, average)
     after = whole_cycles(edges, step, time[-1], average)
-    move = mean_between(time, data["v(out)"], *after) - mean_between(time, data["v(out)"], *before)
-    move -= mean_between(time, data["v(src)"], *after) - mean_between(time, data["v(src)"], *before)
+    move = mean_between(time, column(data, "v(out)"), *after) - mean_between(time, column(data, "v(out)"), *before)
+    move -= mean_between(time, column(data, "v(src)"), *after) - mean_between(time, column(data, "v(src)"), *before)
     return {"dvout_mv": 1e3 * abs(move), "psrr_db": 20 * math.log10((high - low) / max(abs(move), 1e-9))}
 
 
@@ -185,12 +193,12 @@ def bench_function(name):
 
 
 def main(argv):
-    measure = bench_function(argv[1]) if len(argv) == 2 else None
+    measure = bench_function(argv[1]) if len(argv) in (2, 3) else None
     if measure is None:
-        print(f"usage: measure.py {'|'.join(list(BENCHES) + list(MODULES))}", file=sys.stderr)
+        print(f"usage: measure.py {'|'.join(list(BENCHES) + list(MODULES))} [DATA]", file=sys.stderr)
         return 2
     name = argv[1]
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.data")
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2] if len(argv) == 3 else f"{name}.data")
     try:
         figures = measure(read_data(path))
     except (OSError, MeasureError) as error:

@@ -4,7 +4,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from measure import MeasureError, crossings, mean_between, plateaus
+from measure import MeasureError, column, crossings, mean_between, plateaus
 
 # input levels that the figures read, in mV of differential input
 GROWTH_MV = 2
@@ -20,13 +20,6 @@ GROWTH_CYCLES = (2, 20)
 CHARGE_TOLERANCE = 0.1
 
 Pulse = namedtuple("Pulse", "cycle width direction begin end charge")
-
-
-def column(data, name):
-    """One named column of the waveform data."""
-    if name not in data:
-        raise MeasureError(f"no column {name} in the waveform data")
-    return data[name]
 
 
 def cycles(time, rail, half):

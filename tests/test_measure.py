@@ -163,9 +163,25 @@ def test_cli_prints_figures(tmp_path):
     assert "idd_na = 100" in result.stdout
 
 
-def run_cli(bench, folder):
+def test_cli_reads_a_named_data_file(tmp_path):
+    write(tmp_path / "held.data", held(4e-3))
+    offset = run_cli("offset", tmp_path, "held.data")
+    supply = run_cli("idd", tmp_path, "held.data")
+    assert offset.returncode == 0 and "offset_mv = 6.49" in offset.stdout
+    assert supply.returncode == 0 and "idd_na = 100" in supply.stdout
+    assert run_cli("offset", tmp_path).returncode == 1
+
+
+def test_missing_current_fails():
+    data = held(0.0)
+    del data["i(vdd)"]
+    with pytest.raises(measure.MeasureError):
+        measure.idd(data)
+
+
+def run_cli(bench, folder, *names):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches/measure.py"), bench],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches/measure.py"), bench, *names],
                           capture_output=True, text=True, env=environment)
 
 

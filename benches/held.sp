@@ -1,4 +1,4 @@
-* follower supply current at mid-supply
+* follower held at mid-supply
 .include benches/lib/follower.inc
 .param tcyc=10u tramp=10u
 
@@ -19,7 +19,7 @@ if period > 0
   let t_step = period / 200
   save v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
   tran $&t_step $&t_stop uic
-  wrdata idd.data v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
+  wrdata held.data v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
 end
 .endc
 .end
