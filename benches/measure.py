@@ -102,20 +102,26 @@ def follow(data, average=20, ripple=10):
     }
 
 
-def settled(data, average=20, drift=0.5e-3):
-    """Mean output and input over the last whole cycles, their window, and the cycle rate.
+def held_level(time, wave, edges, start, stop, average, drift):
+    """Mean of wave over the last whole cycles between start and stop, and that window.
 
-    The output must have settled: its mean over the last cycles may differ from that over
-    the cycles before by no more than drift, else the figure is not decided.
+    The wave must have settled: its mean over those cycles may differ from that over the
+    cycles before them by no more than drift, else the figure is not decided.
     """
-    time, out = column(data, "time"), column(data, "v(out)")
-    edges = crossings(time, column(data, "v(xdut.rail_b)"), float(np.median(column(data, "v(ref)"))))
-    earlier, first = whole_cycles(edges, time[0], time[-1], 2 * average)
-    first, last = whole_cycles(edges, time[0], time[-1], average)
-    level = mean_between(time, out, first, last)
-    change = level - mean_between(time, out, earlier, first)
+    earlier, first = whole_cycles(edges, start, stop, 2 * average)
+    first, last = whole_cycles(edges, start, stop, average)
+    level = mean_between(time, wave, first, last)
+    change = level - mean_between(time, wave, earlier, first)
     if abs(change) > drift:
-        raise MeasureError(f"output still moves {1e3 * change:.3g} mV over the last {average} cycles")
+        raise MeasureError(f"output still moves {1e3 * change:.3g} mV over the {average} cycles before {last:.4g} s")
+    return level, first, last
+
+
+def settled(data, average=20, drift=0.5e-3):
+    """Settled mean output and input at the end of the run, their window, and the cycle rate."""
+    time = column(data, "time")
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), float(np.median(column(data, "v(ref)"))))
+    level, first, last = held_level(time, column(data, "v(out)"), edges, time[0], time[-1], average, drift)
     return {
         "out": level,
         "in": mean_between(time, column(data, "v(src)"), first, last),
@@ -158,7 +164,7 @@ def startup(data, window=30, needed=20, limit=0.025):
     }
 
 
-def psr(data, average=20):
+def psr(data, average=20, drift=0.5e-3):
     """Move of the settled output for the supply step, and its ratio to the step."""
     time, supply = column(data, "time"), column(data, "v(vdd)")
     low, high = float(np.min(supply[time > time[-1] / 10])), float(np.max(supply))
@@ -166,10 +172,12 @@ def psr(data, average=20):
         raise MeasureError(f"supply moves {high - low:.3g} V, no step found")
     step = float(crossings(time, supply, (low + high) / 2)[0])
     edges = crossings(time, column(data, "v(xdut.rail_b)"), float(np.median(column(data, "v(ref)"))))
-    before = whole_cycles(edges, time[0], step, average)
-    after = whole_cycles(edges, step, time[-1], average)
-    move = mean_between(time, column(data, "v(out)"), *after) - mean_between(time, column(data, "v(out)"), *before)
-    move -= mean_between(time, column(data, "v(src)"), *after) - mean_between(time, column(data, "v(src)"), *before)
+    out, source = column(data, "v(out)"), column(data, "v(src)")
+    before, first, last = held_level(time, out, edges, time[0], step, average, drift)
+    before -= mean_between(time, source, first, last)
+    after, first, last = held_level(time, out, edges, step, time[-1], average, drift)
+    after -= mean_between(time, source, first, last)
+    move = after - before
     return {"dvout_mv": 1e3 * abs(move), "psrr_db": 20 * math.log10((high - low) / max(abs(move), 1e-9))}
 
 

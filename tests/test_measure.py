@@ -117,6 +117,14 @@ def test_psr_either_sign(move):
     assert figures["psrr_db"] == pytest.approx(20 * np.log10(0.1 / 2e-3), abs=0.2)
 
 
+def test_psr_unsettled_fails():
+    data = psr_case(1e-3)
+    late = data["time"] > 0.8e-3
+    data["v(out)"][late] += 5.0 * (data["time"][late] - 0.8e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.psr(data)
+
+
 def test_psr_needs_a_step():
     data = psr_case(1e-3)
     data["v(vdd)"][:] = 0.5
