@@ -7,7 +7,8 @@
 * otherwise reach out as a charge set by mismatch, not by the input.
 .subckt out_driver p m rail_b out vdd vss
 
-* a from p, and the rising-phase enable
+* a from p: its pfet is as wide as the restore output stage's, so a follows p within about
+* 6 ns at tt (pulse bench); the enable inverter drives one stack gate only
 xmpi a p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 ad=0.73 as=0.73 pd=6.08 ps=6.08
 xmni a p vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpe rise rail_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

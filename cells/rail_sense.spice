@@ -4,7 +4,8 @@
 * the stack midpoints.
 .subckt rail_sense in out vdd vss
 
-* pull-up stack and its feedback to vss
+* pull-up stack and its feedback to vss: L = 0.5 reports a reset stage within a fraction
+* of the reset phase at ss, 0 C; L = 2 took 6 us there
 xmp1 x in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp2 out in x vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmp3 x out vss vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,6 +1,6 @@
 * threshold-restoring inverter chain
-* Three inversions, so out is the inverse of in. The first stage sets the vdd/2 threshold and
-* loads the stage output lightly; the last one swings the output driver gates fast.
+* Three inversions, so out is the inverse of in. The first stage sets the crossing threshold
+* and loads the stage output lightly; the last one swings the output driver gates fast.
 .subckt restore_inv in out vdd vss
 
 * threshold stage: the lvt pfet is far stronger than the nfet in weak inversion, so it is
