@@ -77,7 +77,7 @@ def pulse_of(data, half, cycle):
     so after the phase has ended. The pulse pulls out up (direction +1) while p is high and m low,
     that is when m falls first, and down (-1) when p falls first.
     """
-    time, (start, _, stop) = data["time"], cycle
+    time, (start, _, stop) = column(data, "time"), cycle
     at_p = crossing_in(time, column(data, "v(xdut.p)"), half, start, stop, False, "p")
     at_m = crossing_in(time, column(data, "v(xdut.m)"), half, start, stop, False, "m")
     return abs(at_m - at_p), (1 if at_m < at_p else -1), min(at_p, at_m), max(at_p, at_m)
@@ -100,7 +100,7 @@ def flat_current(time, current, cycle, begin, end):
 
 def crossing_time(data, half, all_cycles, held):
     """Mean delay from the start of a rising phase to both stages' mid-supply crossings, at zero input."""
-    time = data["time"]
+    time = column(data, "time")
     inside = cycles_within(all_cycles, level_at(held, 0), 0, CROSSING_CYCLES)[-CROSSING_CYCLES:]
     delays = []
     for start, middle, _ in inside:
