@@ -13,10 +13,15 @@ falling phase now resets both stages at full gate drive (a reset nfet on each st
 by rail_b), and only the rising phase, whose lvt pfet runs in the tail-current regime, carries the
 signal. The limit cycle is now 57 kHz at the slow corner.
 
-## Reset-phase pulses reached the output
-With the reset, both stages fall together, but their crossings differ by a few ns through
-mismatch, and the output driver turned that into charge that did not depend on the input. Both
-output stacks now carry a device enabled only in the rising phase (rail_b low).
+## Offset sigma missed with the first reset-phase circuit
+The offset bench gave a sigma of 11.9 mV over 40 samples at tt (8 mV allowed). Two causes were
+taken up. First, the reset phase returns both stages together, but their crossings differ by a
+few ns through mismatch, and the driver would turn that into charge that does not follow the
+input: both output stacks are now enabled only in the rising phase. A 12-sample run after that
+gave 9.9 mV, which did not settle the question. Second, the waveforms showed the output still
+moving at the end of the 80-cycle run, so the figure held settling error: the held-input bench
+now runs 200 cycles and prints nothing unless the last 20 cycles agree with the 20 before to
+0.5 mV. With the later cell changes the sigma is 4.96 mV.
 
 ## Rail detection fired before the stages had reset
 A rail_sense with strong pfets and no hysteresis of the right sign released the falling phase
