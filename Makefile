@@ -20,11 +20,11 @@ test: pytest
 
 # write README's table of results from the last sign-off run
 results:
-	$(PYTHON) docs/results_table.py
+	$(PYTHON) doc/results_table.py
 
 # draw the datasheet plots from the last sign-off run
 plots:
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 worst corner, and was fixed where a case failed. A second reading of the plan added one case on
 the falling phase. The change of architecture that followed (the reset phase) was reviewed the
 same way, by simulating the cases below on the schematic. Each row names the test or run that
-covers the case; the project's results for each are in docs/review.md.
+covers the case; the project's results for each are in doc/review.md.
 
 Labels: R for the review's main findings, L for its lesser points, S for the second
 reading, A for the review of the reset phase.
@@ -60,7 +60,7 @@ Review of the plan
    * - R7. Decks of fixed length run thousands of cycles at ff_hot and break the CI time.
      - medium
      - Every deck measures f_lc first and is sized in limit cycles.
-     - every bench (probe_cycles.inc); CI time in docs/budget.md
+     - every bench (probe_cycles.inc); CI time in doc/budget.md
    * - R8. The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
        driver slip moves model and transistors together).
      - medium
@@ -97,7 +97,7 @@ Review of the plan
      - The case held, and worse: the first cut's falling phase was 107 us at mid-supply and
        276 us at mid-supply - 50 mV at ss_cold, and the cycle stopped at + 50 mV. The falling
        phase is now a reset at full gate drive and carries no signal.
-     - follow and step benches at ss_cold; docs/budget.md
+     - follow and step benches at ss_cold; doc/budget.md
 
 Review of the reset-phase architecture
 --------------------------------------

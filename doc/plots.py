@@ -13,11 +13,11 @@ from measure import read_data  # noqa: E402
 
 RUN = "build/signoff/digota/spec"
 PLOTS = [
-    ("step", "ss_cold", "docs/step_ss_cold.png", "10 mV steps at ss, 0 C, 0.45 V (schematic)", None),
-    ("step", "ss_cold", "docs/step_ss_cold_zoom.png",
+    ("step", "ss_cold", "doc/step_ss_cold.png", "10 mV steps at ss, 0 C, 0.45 V (schematic)", None),
+    ("step", "ss_cold", "doc/step_ss_cold_zoom.png",
      "10 mV down-step at mid-supply + 50 mV, ss, 0 C, 0.45 V (schematic)", (11.2, 11.7)),
-    ("step", "tt", "docs/step_tt.png", "10 mV steps at tt, 27 C, 0.5 V (schematic)", None),
-    ("slew", "ss_cold", "docs/slew_ss_cold.png", "200 mV steps at ss, 0 C, 0.45 V (schematic)", None),
+    ("step", "tt", "doc/step_tt.png", "10 mV steps at tt, 27 C, 0.5 V (schematic)", None),
+    ("slew", "ss_cold", "doc/slew_ss_cold.png", "200 mV steps at ss, 0 C, 0.45 V (schematic)", None),
 ]
 
 

@@ -21,12 +21,12 @@ output.
 Each limit cycle has a rising phase, in which the rail pfet is the tail current of the two input
 pfets and the stage with the lower input crosses vdd/2 first, and a reset phase, in which both
 stage outputs are returned to vss at full gate drive. While exactly one stage is above vdd/2 the
-output driver moves out towards the other input. The datasheet (docs/datasheet.md) gives the
+output driver moves out towards the other input. The datasheet (doc/datasheet.md) gives the
 ports, the phases and the changes from the published design.
 
 ## Results
 
-The table below is written by `python3 docs/results_table.py` from `spec/values.csv` of the
+The table below is written by `python3 doc/results_table.py` from `spec/values.csv` of the
 whole sign-off run that `make test` makes (build/signoff/digota/spec/). Every figure is from the
 schematic with estimated wire loads: nothing is drawn or extracted yet, and the model is not built.
 Rows that the specification states as extracted are judged on the schematic until the layout
@@ -73,14 +73,14 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | `make test` | runs the measurement tests, then `signoff run signoff/digota.toml`, then prints signoff/pending |
 
 CI (.ci/run) installs what it uses and runs `make test`. The whole run takes about 7 minutes on
-8 cores (docs/budget.md).
+8 cores (doc/budget.md).
 
 ## Documents
 
 | file | content |
 |---|---|
-| docs/datasheet.md | ports, operation, changes from the published design |
-| docs/budget.md | first-cut and present figures against the plan's budgets |
-| docs/review.md | each design-review finding with the test that covers it and its result |
+| doc/datasheet.md | ports, operation, changes from the published design |
+| doc/budget.md | first-cut and present figures against the plan's budgets |
+| doc/review.md | each design-review finding with the test that covers it and its result |
 | doc/design_review.rst | the review table: failing case, severity, fix, covering test |
-| docs/failures.md | design failures met, with cause and fix |
+| doc/failures.md | design failures met, with cause and fix |

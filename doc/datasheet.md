@@ -54,7 +54,7 @@ chapter 4. The changes and their reasons are listed below.
 |---|---|
 | A phase ends only when both stages have reached the driven rail (rail_sense into a C-element); the published circuit released the rails as soon as the stages differed. | A lead carried into the next phase made the input pair an integrator (design review R1). |
 | The rail devices are long and weak, and act as the tail current of the input pair rather than as switches. | The ramp rate then follows the tail, not the input's common mode (design review R2). |
-| The falling phase is a reset at full gate drive and carries no signal; only the rising phase modulates the output. | In SKY130 at 0.45 V and 0 C the lvt nfet at a gate drive of vdd/2 is some 100 times weaker than the lvt pfet, and its own capacitance fixes its ramp time: the first cut's falling phase took 107 us at mid-supply and stopped the limit cycle at mid-supply + 50 mV (docs/budget.md). |
+| The falling phase is a reset at full gate drive and carries no signal; only the rising phase modulates the output. | In SKY130 at 0.45 V and 0 C the lvt nfet at a gate drive of vdd/2 is some 100 times weaker than the lvt pfet, and its own capacitance fixes its ramp time: the first cut's falling phase took 107 us at mid-supply and stopped the limit cycle at mid-supply + 50 mV (doc/budget.md). |
 | The output stacks are enabled only in the rising phase. | Reset-phase crossings differ by mismatch alone and would add an input-independent charge. |
 | Output stacks are gated directly by the restore outputs, with no decode gate. | A decode gate's slow edges swallow short pulses (design review R3). |
 | Every gate is drawn with lvt devices, pfets at L >= 0.35 um. | The specification's device set for SKY130. |
@@ -79,12 +79,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Plots
 
-The plots are drawn by `make plots` (docs/plots.py) from the waveforms of the same sign-off run
+The plots are drawn by `make plots` (doc/plots.py) from the waveforms of the same sign-off run
 as the README's table, on the schematic.
 
 | plot | content |
 |---|---|
-| docs/step_tt.png | 10 mV steps at mid-supply and mid-supply +-50 mV, tt |
-| docs/step_ss_cold.png | the same steps at ss, 0 C, 0.45 V |
-| docs/step_ss_cold_zoom.png | the case that sets the pull-down size: the down-step at mid-supply + 50 mV, ss, 0 C (0.4 % overshoot; 21 % with the pull-down 20 % wider) |
-| docs/slew_ss_cold.png | 200 mV steps up and down at ss, 0 C, 0.45 V |
+| doc/step_tt.png | 10 mV steps at mid-supply and mid-supply +-50 mV, tt |
+| doc/step_ss_cold.png | the same steps at ss, 0 C, 0.45 V |
+| doc/step_ss_cold_zoom.png | the case that sets the pull-down size: the down-step at mid-supply + 50 mV, ss, 0 C (0.4 % overshoot; 21 % with the pull-down 20 % wider) |
+| doc/slew_ss_cold.png | 200 mV steps up and down at ss, 0 C, 0.45 V |
