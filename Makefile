@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
 
-.PHONY: sim pytest test results plots clean
+.PHONY: sim pytest test results plots layout clean
 
 # run the follower at typical and print its figures
 sim:

@@ -19,14 +19,4 @@ xrail rail_b vsp vsn vdd vss rail_driver
 
 * output
 xout p m rail_b out vdd vss out_driver
-
-* estimated wire loads, dropped once the layout is extracted
-cw_fp fp vss 1f
-cw_fm fm vss 1f
-cw_vsp vsp vss 2f
-cw_vsn vsn vss 2f
-cw_p p vss 2f
-cw_m m vss 2f
-cw_rail rail_b vss 2f
-cw_out out vss 3f
 .ends
