@@ -26,5 +26,9 @@ results:
 plots:
 	$(PYTHON) doc/plots.py
 
+# draw the core's layout from cells/*.spice
+layout:
+	$(PYTHON) layout/digota_layout.py build/layout/digota.gds
+
 clean:
 	rm -rf build
