@@ -13,7 +13,9 @@ at the left (output) edge, the rest at the right.
 """
 
 import math
+import os
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -36,9 +38,9 @@ GY0 = 345       # first gate contact level above diff (licon.9 + psdm.5a: 235 to
 GP = 440        # pitch of gate contact levels (li.3, poly.2)
 GCP = 440       # pitch of gate columns beside an island (m1.2)
 GAP = 340       # space between island footprints (difftap.3, m1.2)
-TP = 460        # met2 track pitch: 300 wide, 160 apart (m2.2, via2.4)
+TP = 560        # met2 track pitch: 300 wide, 260 apart (m2.2, via2.4)
 M3P = 800       # met3 column slot pitch: 400 wide (m3.1, m3.2)
-WF_MAX = 2000   # widest finger
+WF_MAX = 4000   # widest finger
 
 
 def value(text):
@@ -105,9 +107,27 @@ def fingers(w, even=False):
     return nf, round(w / nf / 10) * 10
 
 
+def bin_of(model, w):
+    """Gives the kit's width bin (nm) that holds w for one model, from its tt model file."""
+    path = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+            / "sky130A/libs.ref/sky130_fd_pr/spice" / f"{model}__tt.pm3.spice")
+    pairs = re.findall(r"wmin = (\S+) wmax = (\S+)", path.read_text())
+    return next(((a, b) for a, b in sorted({(round(float(a) * 1e9), round(float(b) * 1e9))
+                                            for a, b in pairs}) if a <= w <= b), None)
+
+
+def warn_bins(dev, wf):
+    """Warns when the drawn fingers fall in another model bin than the schematic's width."""
+    model = next(m for m, k in MODELS.items() if k == dev["kind"])
+    if bin_of(model, wf) != bin_of(model, dev["w"]):
+        print(f"warning: {dev['name']}: fingers of {wf / 1000:g} um use another model bin "
+              f"than w = {dev['w'] / 1000:g} um; the extracted netlist simulates the fingers")
+
+
 def island(dev):
     """Makes one device's island: strip nets left to right and finger gate nets."""
     nf, wf = fingers(dev["w"])
+    warn_bins(dev, wf)
     strips = [dev["s"] if j % 2 == 0 else dev["d"] for j in range(nf + 1)]
     return {"name": dev["name"], "kind": dev["kind"], "l": dev["l"], "wf": wf,
             "strips": strips, "gates": [dev["g"]] * nf, "dummy": [False] * nf}
@@ -121,6 +141,7 @@ def pair_island(a, b):
     if (a["w"], a["l"], a["s"]) != (b["w"], b["l"], b["s"]):
         raise SystemExit("the input pair needs equal sizes and a common source")
     nf, wf = fingers(a["w"], even=True)
+    warn_bins(a, wf)
     units = "".join("AB" if i % 2 == 0 else "BA" for i in range(nf // 2))
     src = a["s"]
     strips, gates = [src, src], [src]
@@ -220,9 +241,13 @@ class Drawer:
 
     def draw_row(self, left, pside, centre, mside, right, y0):
         """Places a row about x = 0: centre, P side to its left, M side mirrored to its right."""
-        half = (width_of(centre) // 10 * 5 + GAP // 2) if centre else GAP // 2
+        half = GAP // 2
+        # centre the centre island's diffusion on the axis
         if centre:
-            self.draw_island(centre, -(width_of(centre) // 10 * 5), y0, False)
+            ml, mr = margins(centre)
+            dw = width_of(centre) - ml - mr
+            self.draw_island(centre, -(ml + dw // 2) // 5 * 5, y0, False)
+            half += max(ml, mr) + dw // 2 + 5
         x = -half
         # place P side then left shared, right to left
         for isl in pside + left:
@@ -284,51 +309,32 @@ def main(gds):
                 mate.setdefault(a[t], b[t])
                 mate.setdefault(b[t], a[t])
 
-    # plan rows bottom to top: tap, nfets, channel, tap, pfets, channel
-    dr, rows, y = Drawer(), {}, 0
+    # plan rows: nfets with the substrate tap, pfets with the n-well tap
+    rows = {}
     for kind, supply in (("n", vss), ("p", vdd)):
         mine = [d for d in devs if d["kind"] == kind and d not in pair]
         pick = lambda names: [island(d) for n in names for d in mine if d["inst"] == n]
         centre = pair_island(pair[0], pair[1]) if kind == pair[0]["kind"] else None
         every = pick(insts) + ([centre] if centre else [])
-        wfm = max(i["wf"] for i in every)
-        nlev = max(len(levels_of(i)) for i in every)
-        nets = list(dict.fromkeys([supply] + [n for i in every for n in i["strips"] + i["gates"]]))
-        row = {"supply": supply, "tap": y + 300, "y": y + 300 + 910 + wfm, "wfm": wfm}
-        row["x"] = dr.draw_row(pick(left)[::-1], pick(pside)[::-1], centre, pick(mside),
-                               pick(right), row["y"])
-        row["ch"], row["lev"] = row["y"] + GY0 + (nlev - 1) * GP + 385, nlev
-        row["nets"] = nets
-        y = row["ch"] + 150 + len(nets) * TP + 150
-        rows[kind] = row
+        rows[kind] = {"supply": supply, "wfm": max(i["wf"] for i in every),
+                      "lev": max(len(levels_of(i)) for i in every),
+                      "groups": (pick(left), pick(pside), centre, pick(mside), pick(right))}
 
-    # span the block: tap columns at the left end
-    x_lo = min(r["x"][0] for r in rows.values()) - 600
-    x_hi = max(r["x"][1] for r in rows.values()) + 300
-    for kind, row in rows.items():
-        dr.draw_tap(kind, x_lo, x_hi, row["tap"])
-        dr.cols[kind].append((row["supply"], x_lo + 300, row["tap"] + 40))
-
-    # order tracks: mates side by side, the closest to the axis first
-    def centroid(net):
-        xs = [abs(x) for k in rows for n, x, _ in dr.cols[k] if n in (net, mate.get(net))]
-        return sum(xs) / len(xs)
-    both = [n for n in rows["n"]["nets"] if n in rows["p"]["nets"]]
-    for kind, row in rows.items():
-        order = []
-        for n in sorted(row["nets"], key=lambda n: (centroid(n), n)):
-            for m in (n, mate.get(n)):
-                if m in row["nets"] and m not in order:
-                    order.append(m)
-        row["c"] = {n: row["ch"] + 150 + t * TP for t, n in enumerate(order)}
+    # find every column's x with a dry run; tap columns at the left end
+    probe = Drawer()
+    spans = [probe.draw_row(*row["groups"], 0) for row in rows.values()]
+    x_lo, x_hi = min(s[0] for s in spans) - 600, max(s[1] for s in spans) + 300
+    cols = {k: [(n, x) for n, x, _ in probe.cols[k]] + [(rows[k]["supply"], x_lo + 300)]
+            for k in rows}
+    both = sorted({n for n, _ in cols["n"]} & {n for n, _ in cols["p"]})
 
     # pick met3 slots for nets in both rows, mates mirrored about the axis
     slot, taken = {}, set()
-    for n in sorted(both, key=lambda n: (centroid(n), n)):
+    for n in both:
         if n in slot:
             continue
         m = mate.get(n) if mate.get(n) in both and mate.get(n) != n else None
-        xs = [x for k in rows for q, x, _ in dr.cols[k] if q == n]
+        xs = [x for k in rows for q, x in cols[k] if q == n]
         want = round(sum(xs) / len(xs) / M3P)
         for k in sorted(range(want - 60, want + 61), key=lambda k: (abs(k - want), k)):
             need = {k, -k} if m else {k}
@@ -342,20 +348,46 @@ def main(gds):
         else:
             raise SystemExit(f"no met3 slot left for {n}")
 
-    # draw met1 columns with their vias, then tracks
-    ext = {}
+    # pack each channel's tracks, one a net, left edge first
+    for kind, row in rows.items():
+        ext = {}
+        for n, x in cols[kind] + [(n, slot[n]) for n in both]:
+            ext.setdefault(n, []).append(x)
+        row["ext"] = {n: (min(xs) - 300, max(xs) + 300) for n, xs in ext.items()}
+        ends, row["level"] = [], {}
+        for n in sorted(ext, key=lambda n: row["ext"][n]):
+            if n in row["level"]:
+                continue
+            # keep a net and its mirrored mate on neighbouring levels, over both their spans
+            group = [n] + [m for m in [mate.get(n)] if m in ext and m != n]
+            a = min(row["ext"][m][0] for m in group)
+            b = max(row["ext"][m][1] for m in group)
+            lv = next(i for i in range(len(ends) + 1)
+                      if all(i + j >= len(ends) or ends[i + j] + 300 <= a for j in range(len(group))))
+            ends += [0] * max(0, lv + len(group) - len(ends))
+            for j, m in enumerate(group):
+                ends[lv + j], row["level"][m] = b, lv + j
+
+    # stack bottom to top: tap, nfets, channel, tap, pfets, channel
+    dr, y = Drawer(), 0
+    for kind, row in rows.items():
+        row["tap"], row["y"] = y + 300, y + 1210 + row["wfm"]
+        row["ch"] = row["y"] + GY0 + (row["lev"] - 1) * GP + 385
+        row["c"] = {n: row["ch"] + 150 + lv * TP for n, lv in row["level"].items()}
+        y = row["ch"] + (max(row["level"].values()) + 1) * TP + 150
+        dr.draw_row(*row["groups"], row["y"])
+        dr.draw_tap(kind, x_lo, x_hi, row["tap"])
+        dr.cols[kind].append((row["supply"], x_lo + 300, row["tap"] + 40))
+
+    # draw met1 columns with their vias, tracks and via2s
     for kind, row in rows.items():
         for net, x, y0 in dr.cols[kind]:
-            c = row["c"][net]
-            dr.box("met1", x - 130, y0, x + 130, c + 160)
-            dr.sq("via", x, c, 150)
-            ext.setdefault((kind, net), []).append(x)
+            dr.box("met1", x - 130, y0, x + 130, row["c"][net] + 160)
+            dr.sq("via", x, row["c"][net], 150)
         for net in both:
-            ext[(kind, net)].append(slot[net])
             dr.sq("via2", slot[net], row["c"][net], 200)
-    for (kind, net), xs in ext.items():
-        c = rows[kind]["c"][net]
-        dr.box("met2", min(xs) - 300, c - 150, max(xs) + 300, c + 150)
+        for net, (a, b) in row["ext"].items():
+            dr.box("met2", a, row["c"][net] - 150, b, row["c"][net] + 150)
     # join each net's two tracks on met3
     for net in both:
         dr.box("met3", slot[net] - 200, rows["n"]["c"][net] - 200,
@@ -373,14 +405,16 @@ def main(gds):
     # label digota's nets on their tracks
     for net in top_nets:
         kind = "n" if net in rows["n"]["c"] else "p"
-        x = min(ext[(kind, net)]) - 150
+        if net not in rows[kind]["c"]:
+            raise SystemExit(f"{net}: no terminal to label")
+        x = rows[kind]["ext"][net][0] + 150
         dr.top.shapes(dr.idx["met2_label"]).insert(db.Text(net, x, rows[kind]["c"][net]))
 
     # write the GDS and print the area
     pathlib.Path(gds).parent.mkdir(parents=True, exist_ok=True)
     dr.layout.write(gds)
     bb = dr.top.dbbox()
-    print(f"{len(devs)} devices, {len(set(n for r in rows.values() for n in r['nets']))} nets")
+    print(f"{len(devs)} devices, {len(set(n for r in rows.values() for n in r['c']))} nets")
     print(f"digota: {bb.width():.2f} x {bb.height():.2f} um, area_um2 = {bb.area():.1f}")
 
 
