@@ -100,10 +100,9 @@ def flatten(subckts, cell, pins, path, top_inst, out):
     return out
 
 
-def fingers(w, even=False):
-    """Splits a width into equal fingers of at most WF_MAX, on a 10 nm grid."""
-    nf = math.ceil(w / WF_MAX)
-    nf += nf % 2 if even else 0
+def fingers(w, step=1):
+    """Splits a width into equal fingers of at most WF_MAX, a multiple of step, on a 10 nm grid."""
+    nf = step * math.ceil(w / WF_MAX / step)
     return nf, round(w / nf / 10) * 10
 
 
@@ -140,7 +139,9 @@ def pair_island(a, b):
     """
     if (a["w"], a["l"], a["s"]) != (b["w"], b["l"], b["s"]):
         raise SystemExit("the input pair needs equal sizes and a common source")
-    nf, wf = fingers(a["w"], even=True)
+    nf, wf = fingers(a["w"], step=4)
+    if wf < 420:
+        raise SystemExit("the input pair is too narrow for two units of two fingers a side")
     warn_bins(a, wf)
     units = "".join("AB" if i % 2 == 0 else "BA" for i in range(nf // 2))
     src = a["s"]
@@ -280,6 +281,7 @@ def main(gds):
     ports = subckts[TOP]["ports"]
     vdd, vss = "vdd", "vss"
     devs = flatten(subckts, TOP, ports, "", None, [])
+    n_devs = len(devs)
     insts = {t[0].lower(): [a for a in t[1:] if "=" not in a][-1] for t in subckts[TOP]["elems"]}
     top_nets = list(dict.fromkeys(ports + [n for t in subckts[TOP]["elems"]
                                            for n in [a for a in t[1:] if "=" not in a][:-1]]))
@@ -296,10 +298,14 @@ def main(gds):
     left = [i for i in shared if any(d["inst"] == i and {d["d"], d["s"]} & outs for d in devs)]
     right = [i for i in shared if i not in left]
 
-    # pick the input pair
-    pair = [d for d in devs if d["inst"] in PAIR_INSTS and d["leaf"] == PAIR_DEV]
-    if len(pair) != 2 or pair[0]["kind"] != pair[1]["kind"]:
-        raise SystemExit(f"no input pair {PAIR_DEV} in {PAIR_INSTS}")
+    # pick the input pair: each side's devices named xmp..., in parallel, as one width
+    sides = [[d for d in devs if d["inst"] == i and d["leaf"].startswith(PAIR_DEV)]
+             for i in PAIR_INSTS]
+    if not all(sides) or len({(d["kind"], d["l"], d["s"]) for s in sides for d in s}) != 1 \
+            or any(len({(d["d"], d["g"]) for d in s}) != 1 for s in sides):
+        raise SystemExit(f"no input pair {PAIR_DEV}... in {PAIR_INSTS}, or its devices differ")
+    pair = [dict(s[0], w=sum(d["w"] for d in s)) for s in sides]
+    devs = [d for d in devs if d not in sides[0] + sides[1]]
 
     # map each net to its mirrored mate
     mate = {}
@@ -312,7 +318,7 @@ def main(gds):
     # plan rows: nfets with the substrate tap, pfets with the n-well tap
     rows = {}
     for kind, supply in (("n", vss), ("p", vdd)):
-        mine = [d for d in devs if d["kind"] == kind and d not in pair]
+        mine = [d for d in devs if d["kind"] == kind]
         pick = lambda names: [island(d) for n in names for d in mine if d["inst"] == n]
         centre = pair_island(pair[0], pair[1]) if kind == pair[0]["kind"] else None
         every = pick(insts) + ([centre] if centre else [])
@@ -414,7 +420,7 @@ def main(gds):
     pathlib.Path(gds).parent.mkdir(parents=True, exist_ok=True)
     dr.layout.write(gds)
     bb = dr.top.dbbox()
-    print(f"{len(devs)} devices, {len(set(n for r in rows.values() for n in r['c']))} nets")
+    print(f"{n_devs} devices, {len(set(n for r in rows.values() for n in r['c']))} nets")
     print(f"digota: {bb.width():.2f} x {bb.height():.2f} um, area_um2 = {bb.area():.1f}")
 
 

@@ -36,11 +36,12 @@ def main(gds, png):
     node.frame_color = node.fill_color = 0x000000
     view.insert_layer(view.end_layers(), node)
     view.max_hier()
-    view.zoom_box(box.enlarged(0.02 * box.width(), 0.2 * box.height()))
+    view.zoom_box(db.DBox(box.left - 0.02 * box.width(), box.bottom - 0.03 * box.height(),
+                          box.right + 0.02 * box.width(), box.top + 0.2 * box.height()))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.save_image(png, 1200, round(1200 * 1.4 * box.height() / (1.04 * box.width())))
+    view.save_image(png, 1200, round(1200 * 1.23 * box.height() / (1.04 * box.width())))
     print(f"{png}: {os.path.getsize(png) // 1024} kB")
 
 
