@@ -4,10 +4,21 @@
 Every device's size and connectivity comes from the netlists: digota's instances are flattened,
 each transistor becomes a multi-finger island in the nfet row or the pfet row (in one n-well),
 and each terminal goes up on met1 to a met2 track of its net in the channel above its row, one
-track a net. A net used in both rows joins its two tracks with one met3 column. The input pfets
-(xmp of xfp and xfm) share one common-centroid island; instances named X+"p" and X+"m" of one
-cell are placed mirrored about the pair's axis; shared instances driving a port of digota sit
-at the left (output) edge, the rest at the right.
+track a net; tracks that do not overlap share a level, left edge first. A net used in both rows
+joins its two tracks with one met3 column. Taps run along the bottom of each row.
+
+What it takes from the netlists, and refuses otherwise:
+- the top is .subckt digota; its ports and every net of its instance lines get labels;
+- devices are X lines of sky130_fd_pr__nfet_01v8_lvt or pfet_01v8_lvt with w and l (m
+  multiplies w; nf is refused), pfet bodies on vdd and nfet bodies on vss; any other element,
+  such as an ideal capacitor, stops the script;
+- the input pair is every device whose name begins with xmp in xfp and in xfm, equal in size
+  with a common source: it is drawn as one common-centroid island of two-finger units (ABBA...)
+  with a dummy at each end tied to the common source;
+- top instances X+"p" and X+"m" of one cell are the two sides, mirrored about the pair's axis,
+  and their nets are mates on neighbouring track levels;
+- other top instances with a drain or source on a signal port sit at the left (output) edge,
+  the rest at the right.
 
     python layout/digota_layout.py build/layout/digota.gds
 """
@@ -40,7 +51,7 @@ GCP = 440       # pitch of gate columns beside an island (m1.2)
 GAP = 340       # space between island footprints (difftap.3, m1.2)
 TP = 560        # met2 track pitch: 300 wide, 260 apart (m2.2, via2.4)
 M3P = 800       # met3 column slot pitch: 400 wide (m3.1, m3.2)
-WF_MAX = 4000   # widest finger
+WF_MAX = 4000   # widest finger: every present device but the pair in one finger
 
 
 def value(text):

@@ -71,6 +71,8 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 |---|---|
 | `make sim` | runs the follower at the typical corner and prints err_mv, ripple_mv, f_lc_khz and idd_na |
 | `make test` | runs the measurement tests, then `signoff run signoff/digota.toml`, then prints signoff/pending |
+| `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
+| `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
 CI (.ci/run) installs what it uses and runs `make test`. The whole run takes about 7 minutes on
 8 cores (doc/budget.md).
@@ -84,3 +86,4 @@ CI (.ci/run) installs what it uses and runs `make test`. The whole run takes abo
 | doc/review.md | each design-review finding with the test that covers it and its result |
 | doc/design_review.rst | the review table: failing case, severity, fix, covering test |
 | doc/failures.md | design failures met, with cause and fix |
+| doc/layout.png | the drawn core, from `python3 layout/plot_layout.py build/layout/digota.gds doc/layout.png` |

@@ -42,7 +42,7 @@ from the phase start to the crossings.
 | cm_lut | cells/cm_lut.spice | C-element: rail_b falls when both stages are low, rises when both are high |
 | rail_driver | cells/rail_driver.spice | rail pfet (tail of the rising phase) and rail nfet |
 | out_driver | cells/out_driver.spice | push-pull stacks gated by the restore outputs and the phase |
-| digota | cells/digota.spice | the whole OTA, with estimated wire loads |
+| digota | cells/digota.spice | the whole OTA |
 
 ## Changes from the published design
 
@@ -72,7 +72,8 @@ the open items are in the README and signoff/pending.
 ## Figures
 
 The README's table of results is the datasheet's table; it comes from the sign-off run named
-there and marks every figure as schematic. No figure is from an extracted layout yet, and no
+there and marks every figure as schematic. The drawn core's figures are in the Layout section
+below; no
 model has been built, so there is no THD, open-loop gain or noise figure yet. Noise, once the
 model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -88,3 +89,18 @@ as the README's table, on the schematic.
 | doc/step_ss_cold.png | the same steps at ss, 0 C, 0.45 V |
 | doc/step_ss_cold_zoom.png | the case that sets the pull-down size: the down-step at mid-supply + 50 mV, ss, 0 C (0.4 % overshoot; 21 % with the pull-down 20 % wider) |
 | doc/slew_ss_cold.png | 200 mV steps up and down at ss, 0 C, 0.45 V |
+
+## Layout
+
+layout/digota_layout.py draws the core from cells/*.spice (`make layout`), so a change of size
+or connection in a cell reaches the GDS; doc/layout.png shows it. The nfets sit in the lower row
+over a substrate tap to vss, the pfets in the upper row in one n-well over a tap to vdd. Each
+terminal goes up on met1 to a met2 track of its net in the channel above its row; a net used in
+both rows joins its tracks with a met3 column. The input pfets form one common-centroid island
+of two-finger units (D A B B A D, 4 um fingers) with a dummy at each end tied to vsp; the P-side
+and M-side copies of fi_stage, restore_inv and rail_sense are mirrored about the pair's axis,
+their nets on neighbouring track levels; the output driver is at the left edge, the look-up and
+rail driver at the right. The core is 60.3 um by 32.8 um (1980 um2) and passes KLayout's and
+Magic's DRC and LVS (signoff/digota_core.toml). As a follower, extracted, it holds its input
+within 4.1 mV at tt and 1.0 mV at ss_cold, but 38.7 mV at ff_hot misses the 25 mV row
+(doc/failures.md, signoff/pending).

@@ -71,3 +71,20 @@ ss, 0 C out of the tail regime at mid-supply + 50 mV, where the follower rang (2
 70 mV ripple). L = 0.42 is the compromise: follows holds at every locked corner (22.4 mV worst, at
 ff_hot) and stability is 4.0 % at ss_cold, but at ff, 70 C, 0.45 V the follower still sits
 90 mV high (open).
+
+## The drawn core missed the follower error at ff, 70 C
+The first drawn and extracted core (signoff/digota_core.toml, row follows_drawn) held its input
+within 4.1 mV at tt and 1.0 mV at ss_cold, but sat 38.7 mV off at ff_hot (25 mV allowed; the
+schematic gives 22.4 mV there). Two causes, each found by editing the extracted ff_hot netlist
+and rerunning the follow bench. First, the input pfets are drawn as four 4 um fingers a side
+for the common-centroid island, and the models simulate those in the 3 to 5 um width bin, not
+the 7 to 100 um bin of the schematic's single w = 16 device: that moves the Vsg on which the
+headroom at ff, 70 C depends (the entry above). Merging the fingers back into one w = 16 device
+took 47 mV to 36 mV on the first layout. Second, the wiring: 20 to 27 fF on each stage,
+restore and rail-sense output against the 1 to 2 fF estimated; dropping every wiring capacitor
+took 47 mV to 32 mV, and both changes together to 24 mV. Packing the channel tracks took the
+layout from 47 mV to 38.7 mV. A finger-by-finger ABBA pair of two 8 um fingers a side keeps the
+schematic's bin and gave 30.8 mV at ff_hot, but 6.9 mV at tt and 5.2 mV at ss_cold, because
+its outer fingers give fp twice the drain junction of fm; it was not kept. Open: the stage is
+to be sized as it is drawn (the input pfet as four repeated w = 4 devices, which the layout
+script takes as the same island) and re-centred at ff, 70 C with the extracted loads.
