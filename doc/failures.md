@@ -79,8 +79,10 @@ schematic gives 22.4 mV there). Two causes, each found by editing the extracted 
 and rerunning the follow bench. First, the input pfets are drawn as four 4 um fingers a side
 for the common-centroid island, and the models simulate those in the 3 to 5 um width bin, not
 the 7 to 100 um bin of the schematic's single w = 16 device: that moves the Vsg on which the
-headroom at ff, 70 C depends (the entry above). Merging the fingers back into one w = 16 device
-took 47 mV to 36 mV on the first layout. Second, the wiring: 20 to 27 fF on each stage,
+headroom at ff, 70 C depends (the entry above). On the schematic alone, the input pfet written
+as four repeated w = 4 devices gives 31.0 mV at ff_hot against 22.9 mV as one w = 16 device
+(follow bench, no wire loads); merging the drawn fingers back into one w = 16 device took the
+first layout from 47 mV to 36 mV. Second, the wiring: 20 to 27 fF on each stage,
 restore and rail-sense output against the 1 to 2 fF estimated; dropping every wiring capacitor
 took 47 mV to 32 mV, and both changes together to 24 mV. Packing the channel tracks took the
 layout from 47 mV to 38.7 mV. A finger-by-finger ABBA pair of two 8 um fingers a side keeps the
