@@ -129,9 +129,10 @@ def bin_of(model, w):
 def warn_bins(dev, wf):
     """Warns when the drawn fingers fall in another model bin than the schematic's width."""
     model = next(m for m, k in MODELS.items() if k == dev["kind"])
-    if bin_of(model, wf) != bin_of(model, dev["w"]):
+    w = dev.get("w_each", dev["w"])
+    if bin_of(model, wf) != bin_of(model, w):
         print(f"warning: {dev['name']}: fingers of {wf / 1000:g} um use another model bin "
-              f"than w = {dev['w'] / 1000:g} um; the extracted netlist simulates the fingers")
+              f"than w = {w / 1000:g} um; the extracted netlist simulates the fingers")
 
 
 def island(dev):
@@ -315,7 +316,7 @@ def main(gds):
     if not all(sides) or len({(d["kind"], d["l"], d["s"]) for s in sides for d in s}) != 1 \
             or any(len({(d["d"], d["g"]) for d in s}) != 1 for s in sides):
         raise SystemExit(f"no input pair {PAIR_DEV}... in {PAIR_INSTS}, or its devices differ")
-    pair = [dict(s[0], w=sum(d["w"] for d in s)) for s in sides]
+    pair = [dict(s[0], w=sum(d["w"] for d in s), w_each=s[0]["w"]) for s in sides]
     devs = [d for d in devs if d not in sides[0] + sides[1]]
 
     # map each net to its mirrored mate
