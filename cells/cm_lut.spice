@@ -1,6 +1,7 @@
 * common-mode look-up: static C-element
 * Inverting: rail_b falls (set, rail pfet on) when sp and sm are both high, that is when both
-* stages have reached vss, and rises (reset, rail nfet on) when both are low. It holds otherwise.
+* restore outputs say their stage is back below the trip, and rises (reset, rail nfet on) when
+* both are low, once both stages have crossed. It holds otherwise.
 * The internal node c is the true C-element output; it gates the hold paths, so no keeper fights
 * the stacks.
 .subckt cm_lut sp sm rail_b vdd vss
