@@ -14,9 +14,14 @@ sim:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# run what CI runs: own tests, the whole sign-off, then the open items
-test: pytest
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+# run what CI runs: the layout, own tests, the whole sign-off of each configuration, then the open items
+test: layout pytest
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # write README's table of results from the last sign-off run
 results:

@@ -3,7 +3,6 @@
 .include cells/rail_driver.spice
 .include cells/fi_stage.spice
 .include cells/restore_inv.spice
-.include cells/rail_sense.spice
 .param tramp=10u hold=20u
 .csparam t_stop={tramp+19*hold}
 
@@ -12,7 +11,7 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vmid mid_src 0 pwl(0 0 {tramp} {vdd/2})
 rmid mid_src mid 10k
 
-* inputs through 10 kOhm with 1 us edges, as the restoring rail_sense stages drive them
+* inputs through 10 kOhm with 1 us edges, as the restore stages drive them
 * The states (sp sm) are 00 01 00 10 00 11 01 11 10 11 00 01 11 10 00 10 11 01 00, one a hold:
 * every single-input change from set and from reset, and 00 to 11 and back directly.
 vsp src_p 0 pwl(0 0
@@ -39,8 +38,6 @@ xfp mid fp vsp vsn rail_b vdd 0 fi_stage
 xfm mid fm vsp vsn rail_b vdd 0 fi_stage
 xrp fp p vdd 0 restore_inv
 xrm fm m vdd 0 restore_inv
-xsp fp sense_p vdd 0 rail_sense
-xsm fm sense_m vdd 0 rail_sense
 
 * estimated wire loads as in digota
 cw_fp fp 0 1f

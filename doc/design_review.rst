@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner, and was fixed where a case failed. A second reading of the plan added one case on
 the falling phase. The change of architecture that followed (the reset phase) was reviewed the
-same way, by simulating the cases below on the schematic. Each row names the test or run that
-covers the case; the project's results for each are in doc/review.md.
+same way, by simulating the cases below on the schematic, and the first circuit was reviewed
+again at the locked corners and the process skews (V1 to V8). Each row names the test or run that
+covers the case and its result in the whole sign-off run that README's table comes from
+(extracted core for every bench of the whole OTA), unless the row names another run.
 
 Labels: R for the review's main findings, L for its lesser points, S for the second
-reading, A for the review of the reset phase.
+reading, A for the review of the reset phase, V for the review of the first circuit.
 
 Severity: *high* breaks a binding row or the function at some corner, *medium* costs margin or
 hides a failure from a bench, *low* costs time or clarity.
@@ -18,12 +20,13 @@ Review of the plan
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 26 7 27 20 20
 
    * - Failing case
      - Severity
      - Fix, or the reason for none
      - Covered by
+     - Result now
    * - R1. Phases flipped when the lagging stage crossed vdd/2; the leading stage carried its lead into
        the next phase, so the pair integrated vd and the follower held two integrators.
      - high
@@ -104,12 +107,13 @@ Review of the reset-phase architecture
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 26 7 27 20 20
 
    * - Failing case
      - Severity
      - Fix, or the reason for none
      - Covered by
+     - Result now
    * - A1. Both stages are reset together, but their crossings differ by a few ns through mismatch;
        the driver turns that into charge that does not follow the input.
      - medium

@@ -8,29 +8,30 @@ between two floating-inverter stages on shared floating rails is turned into cha
 output.
 
 ```
- inp -->[fi_stage P]--fp--+-->[restore_inv P]--p--+------------------------+
-             ^  ^         +-->[rail_sense P]--sp--+                        v
-             |  | vsp,vsn                         +-->[cm_lut]--rail_b--+  [out_driver]--> out --+-- 10 pF
-             |  +-----------[rail_driver]<--------------------------+--+    ^                  |
-             |  v                                                           |                  |
- inm -->[fi_stage M]--fm--+-->[restore_inv M]--m--+-------------------------+                  |
-  ^                       +-->[rail_sense M]--sm--+                                            |
-  +----------------------------- unity follower: inm = out ------------------------------------+
+ inp -->[fi_stage P]--fp-->[restore_inv P]--p--+------------------------------+
+             ^  ^                              |                              v
+             |  | vsp,vsn                      +-->[cm_lut]--rail_b--+   [out_driver]--> out --+-- 10 pF
+             |  +-----------[rail_driver]<------------------------+--+        ^                 |
+             |  v                              |                              |                 |
+ inm -->[fi_stage M]--fm-->[restore_inv M]--m--+------------------------------+                 |
+  ^                                                                                             |
+  +------------------------------- unity follower: inm = out -----------------------------------+
 ```
 
 Each limit cycle has a rising phase, in which the rail pfet is the tail current of the two input
 pfets and the stage with the lower input crosses vdd/2 first, and a reset phase, in which both
-stage outputs are returned to vss at full gate drive. While exactly one stage is above vdd/2 the
-output driver moves out towards the other input. The datasheet (doc/datasheet.md) gives the
+stage outputs are returned to vss at full gate drive. While exactly one stage has crossed its
+restore trip the output driver moves out towards the other input, and the rising phase ends as
+soon as both have crossed. The datasheet (doc/datasheet.md) gives the
 ports, the phases and the changes from the published design.
 
 ## Results
 
 The table below is written by `python3 doc/results_table.py` from `spec/values.csv` of the
-whole sign-off run that `make test` makes (build/signoff/digota/spec/). Every figure is from the
-schematic with estimated wire loads: nothing is drawn or extracted yet, and the model is not built.
-Rows that the specification states as extracted are judged on the schematic until the layout
-exists. Every row that is missed or not measured stands in signoff/pending with its reason.
+whole sign-off run that `make test` makes (build/signoff/digota/spec/). Every bench of the whole
+OTA simulates the netlist extracted from the drawn core (source "extracted"); the lut bench runs
+the look-up's schematic. The model is not built. Every row that is missed or not measured stands
+in signoff/pending with its reason.
 
 <!-- results begin -->
 | row | limit | figure | where | source | status |
@@ -62,7 +63,8 @@ exists. Every row that is missed or not measured stands in signoff/pending with 
 
 ## Using it
 
-You need ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3.11 with numpy and pytest, and
+You need ngspice 45, the sky130A PDK under $PDK_ROOT, Magic and Netgen, Python 3.11 with numpy,
+pytest and the klayout module, and
 `signoff`, the project's sign-off command. `signoff` runs the benches at the corners and holds
 each figure to the specification; only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
@@ -70,7 +72,7 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make sim` | runs the follower at the typical corner and prints err_mv, ripple_mv, f_lc_khz and idd_na |
-| `make test` | runs the measurement tests, then `signoff run signoff/digota.toml`, then prints signoff/pending |
+| `make test` | draws the layout, runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
@@ -83,7 +85,7 @@ CI (.ci/run) installs what it uses and runs `make test`. The whole run takes abo
 |---|---|
 | doc/datasheet.md | ports, operation, changes from the published design |
 | doc/budget.md | first-cut and present figures against the plan's budgets |
-| doc/review.md | each design-review finding with the test that covers it and its result |
-| doc/design_review.rst | the review table: failing case, severity, fix, covering test |
+| doc/design_review.rst | the review table: failing case, severity, fix, covering test and its result now |
+| doc/corners.md | each block's shortest bench at the crossings of the rated ranges and at the skews, run once outside CI by `python3 doc/corners_table.py` |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/layout.png | the drawn core, from `python3 layout/plot_layout.py build/layout/digota.gds doc/layout.png` |

@@ -24,11 +24,13 @@ Each limit cycle has two phases, set by the C-element output rail_b.
    of the pair that the two input pfets form. The stage whose input is lower takes more of the
    tail current and its output (fp or fm) crosses vdd/2 first. While exactly one stage is above
    vdd/2, the output driver pulls out towards the other input: down when the P stage leads, up
-   when the M stage leads. The phase ends when both stages have passed about 0.72 vdd.
+   when the M stage leads. The phase ends once both restore outputs have fallen, that is as soon
+   as the lagging stage crosses the restore trip.
 2. **Reset phase (rail_b high).** A reset nfet on each stage output, gated by rail_b, returns both
    outputs to vss at full gate drive, and the rail nfet drives vsn to vss. The output driver is
-   disabled. The phase ends when both stages are below about 0.4 vdd, and the next rising phase
-   starts from clean rails.
+   disabled. The phase ends once both restore outputs have risen again. The reset decays the
+   stage outputs with a time constant far shorter than the look-up's delay, so the next rising
+   phase starts from clean rails.
 
 The pulse width in the rising phase is proportional to the input difference, so the follower is a
 sampled first-order loop. Its gain per cycle is I_drv t_x / (n U_T C_L), t_x being the time
@@ -38,10 +40,9 @@ from the phase start to the crossings.
 |---|---|---|
 | fi_stage (x2) | cells/fi_stage.spice | input pfet on vsp, nfet on vsn, reset nfet |
 | restore_inv (x2) | cells/restore_inv.spice | vdd/2 crossing detector, three inversions |
-| rail_sense (x2) | cells/rail_sense.spice | Schmitt inverter, "this stage has reached its rail" |
-| cm_lut | cells/cm_lut.spice | C-element: rail_b falls when both stages are low, rises when both are high |
+| cm_lut | cells/cm_lut.spice | C-element on the restore outputs: rail_b rises when both stages have crossed, falls when both are back |
 | rail_driver | cells/rail_driver.spice | rail pfet (tail of the rising phase) and rail nfet |
-| out_driver | cells/out_driver.spice | push-pull stacks gated by the restore outputs and the phase |
+| out_driver | cells/out_driver.spice | two-device push-pull stacks; the phase enable sits in the gates that decode p |
 | digota | cells/digota.spice | the whole OTA |
 
 ## Changes from the published design
@@ -52,28 +53,32 @@ chapter 4. The changes and their reasons are listed below.
 
 | change | reason |
 |---|---|
-| A phase ends only when both stages have reached the driven rail (rail_sense into a C-element); the published circuit released the rails as soon as the stages differed. | A lead carried into the next phase made the input pair an integrator (design review R1). |
+| Each rising phase is followed by a reset at full drive before the next one starts; the published circuit released the rails as soon as the stages differed. | A lead carried into the next phase made the input pair an integrator (design review R1). |
+| The rising phase ends at the lagging stage's restore crossing (C-element on the restore outputs), not when both stages reach a rail; the rail_sense stages of the first circuit are gone. | The creep from the restore trip to 0.72 vdd at a Vsg of vdd - vin cost most of each cycle while slewing: 1.45 and 1.05 V/ms at ss, 0 C (design review V1). |
 | The rail devices are long and weak, and act as the tail current of the input pair rather than as switches. | The ramp rate then follows the tail, not the input's common mode (design review R2). |
 | The falling phase is a reset at full gate drive and carries no signal; only the rising phase modulates the output. | In SKY130 at 0.45 V and 0 C the lvt nfet at a gate drive of vdd/2 is some 100 times weaker than the lvt pfet, and its own capacitance fixes its ramp time: the first cut's falling phase took 107 us at mid-supply and stopped the limit cycle at mid-supply + 50 mV (doc/budget.md). |
 | The output stacks are enabled only in the rising phase. | Reset-phase crossings differ by mismatch alone and would add an input-independent charge. |
-| Output stacks are gated directly by the restore outputs, with no decode gate. | A decode gate's slow edges swallow short pulses (design review R3). |
+| Each output stack has two devices: the M-side restore output gates one directly, and a NAND or NOR of p with the phase gates the current-setting device. | With three devices in series, the stacked pfets were starved at 0.45 V (6 to 12 nA at ss, 0 C); the decode gate sits on P's path only, which the first circuit's inverter did too (design review R3, V4). |
+| The pull-up's gated switch is L = 0.5 rather than L = 0.35. | The idle stack leaks 12 nA/um into out at ff, 70 C against 65 nA/um (design review V8). |
+| The input pfets are four 3/0.5 fingers a side, written as drawn. | L = 0.5 keeps the stage outputs below the floating rail at the restore trip at ff, 70 C with the drawn wiring; fingers drawn and simulated alike keep the same model bin. |
 | Every gate is drawn with lvt devices, pfets at L >= 0.35 um. | The specification's device set for SKY130. |
 
 ## Operating range
 
 The tail-current regime needs room for both the input pfet and the rail pfet between the input
-and vdd, and the stage outputs must be able to rise above the restore stage's threshold while
-both stages conduct. At the typical corner the follower holds its input within 1.7 mV from
-mid-supply - 50 mV to mid-supply + 50 mV, and within 15 mV at 0.4 V. At ff, 70 C it holds
-within 22 mV at 0.55 V, but at 0.45 V the output sits up to 90 mV above an input below
-mid-supply, which is not met yet. The figures and
-the open items are in the README and signoff/pending.
+and vdd, and the stage outputs must be able to rise above the restore trip while both stages
+conduct. At 0.45 V that window is narrow. At ss, 0 C the rail pfet leaves its tail regime for
+inputs near mid-supply + 50 mV, where 10 mV steps overshoot (open, doc/failures.md). At ff, 70 C,
+0.45 V the stage outputs reach the rail before the restore trip for inputs below mid-supply, and
+the output sits up to 57 mV high (open). At the process skews fs and sf the follower does not
+hold over the full range (doc/corners.md). The README's table and signoff/pending give the
+figures and the open items.
 
 ## Figures
 
 The README's table of results is the datasheet's table; it comes from the sign-off run named
-there and marks every figure as schematic. The drawn core's figures are in the Layout section
-below; no
+there and marks each figure schematic or extracted. Every bench that simulates the whole OTA
+runs the netlist extracted from the drawn core; the lut bench runs the look-up's schematic. No
 model has been built, so there is no THD, open-loop gain or noise figure yet. Noise, once the
 model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
 ngspice has no periodic noise analysis and its devices are silent in transient.

@@ -90,3 +90,71 @@ schematic's bin and gave 30.8 mV at ff_hot, but 6.9 mV at tt and 5.2 mV at ss_co
 its outer fingers give fp twice the drain junction of fm; it was not kept. Open: the stage is
 to be sized as it is drawn (the input pfet as four repeated w = 4 devices, which the layout
 script takes as the same island) and re-centred at ff, 70 C with the extracted loads.
+
+## Slew lost to the creep after the restore crossing
+The slew bench at ss, 0 C, 0.45 V gave 1.45 V/ms rising and 1.05 V/ms falling on the schematic.
+The output driver conducts only until the lagging stage crosses the restore trip, but the rising
+phase went on until that stage reached rail_sense's 0.72 vdd, at a Vsg of vdd - vin (0.125 V for
+an input of 0.325 V): one cycle lasted 73 us against 14 us before the step. The look-up now ends
+the rising phase once both restore outputs have fallen and ends the reset once both have risen
+again, so rail_sense is gone. The full-drive reset decays the stage outputs with a time constant
+of some 40 ns at ss, 0 C, far shorter than the look-up's delay, so no lead carries into the next
+phase (pulse bench: growth 1.000 at tt and ss_cold). With the old driver this alone gave 2.13 V/ms
+rising and 1.13 V/ms falling (schematic, slew bench at ss_cold).
+
+## Three-device output stacks starved at 0.45 V
+With the current-setting device, the phase enable and the gated switch in series, each pfet below
+the first sees less than vdd of gate drive. The pull-up gave 6 to 12 nA at ss, 0 C with
+L = 0.7 or L = 1 switches (DC bench of out_driver with its gates held, out at vdd/2). The phase
+enable now sits in the gates that decode p (a NAND of p and the rising phase for the pull-up, a
+NOR of p and rail_b for the pull-down), so each stack has two devices: 32 nA up and 47 nA down at
+ss, 0 C. Pfets of those gates are L = 0.5: at L = 0.35 their off-current at fs, 0 C matched the
+nfet stack's on-current and the up gate sat at mid-rail.
+
+## Input pair fingers change the model bin
+Drawn as 4 um fingers, the input pfets simulate in another width bin of the kit's model than the
+single w = 16 device of the schematic, and the follower error at ff, 70 C moved from 22.9 to
+31.0 mV on the schematic alone (follow bench, no wire loads). The schematic now writes the pair
+as the four fingers that the layout draws, so schematic and layout simulate the same devices.
+
+## Follower error at ff, 70 C with the drawn wiring
+The extracted core put 10 to 13 fF on each stage output against the 1 fF estimated, and the
+follower at ff, 70 C, 0.55 V sat 39.8 mV above an input at mid-supply - 50 mV (follow bench on
+the extracted netlist). At low inputs the stage outputs reach the floating rail before the
+restore trip, and the pulse is compressed. A wider threshold nfet in restore_inv (W = 4, trip
+lower) with input pfets at L = 0.5 gives 21.7 mV there; the cost is the next entry.
+
+## Overshoot at mid-supply + 50 mV at ss, 0 C (open)
+At ss, 0 C, 0.45 V and an input of 0.275 V the rail pfet leaves its tail regime (vsp within a
+few U_T of vdd), the crossing time grows exponentially with the input level, and the gain per
+cycle grows with it. Three attempts, each on the extracted netlist, step bench at ss_cold:
+1. Input pfets 4 x 4/0.42, restore nfet W = 3, pull-up 2/0.5: 53 % overshoot (and 39.8 mV of
+   follower error at ff_hot).
+2. Input pfets 4 x 3/0.5, restore nfet W = 4, pull-up 2/0.5: 30.8 % (up-step at 0.275 V), but
+   slew 1.96 V/ms rising and 1.63 V/ms falling.
+3. The same with the pull-up at 1.6/0.5 (kept): 79 % on the down-step at 0.285 V, slew 2.27 and
+   2.06 V/ms. A weaker pull-up did not lower the overshoot: the case is the tail leaving its
+   regime, not the driver's size.
+The steps at mid-supply and mid-supply - 50 mV stay under 1 %. A fix needs headroom for the tail
+at the top of the window, or a driver current that tracks the tail (design review V3).
+
+## Follower at ff, 70 C, 0.45 V (open)
+The stage outputs reach the floating rail before the restore trip at low inputs, and the idle
+pull-up leaks into out. Three attempts, follow bench, worst of the three levels:
+1. Pull-up switches at L = 0.5 in place of L = 0.35 (leakage 12 against 65 nA/um): 90.6 mV to
+   48 to 70 mV on the schematic, depending on the driver's widths.
+2. Input pfets at L = 0.5 and L = 0.6: 38.3 and 24.3 mV on the schematic, but at ss, 0 C the
+   follower rang at mid-supply + 50 mV (246 % and 305 % overshoot).
+3. A lower restore trip (threshold nfet W = 4 and 6): 45.6 mV on the schematic; with the input
+   pfets at L = 0.5 and the drawn wiring 57 mV (kept design).
+The window between the reset level and the tail regime's ceiling is narrower than the restore
+trip's spread over these corners (doc/corners.md: trip 0.53 vdd at ff, 70 C, 0.45 V).
+
+## Skew corners fs and sf (open)
+At fs the pfets gain some 300 times on ss at |Vgs| = vdd/2 while the nfets lose, so the restore
+trip rises to 0.61 to 0.65 vdd, above the stage outputs' ceiling, and the pull-up is 30 times
+the pull-down (doc/corners.md): the follower sits 46 to 201 mV off. At sf the pull-down is 25
+times the pull-up, and the down-steps overshoot at 0 C. Attempts so far: the trip lowered
+(above), and the enable moved into the decode gates with L = 0.5 pfets (which cured the up gate
+sitting at mid-rail at fs). Neither skew is a corner of signoff/digota.toml: a trip and a driver
+balance made of like devices are the next step (design review V2, V3, V5).
