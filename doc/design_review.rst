@@ -33,66 +33,79 @@ Review of the plan
      - A phase ends only when both stages have reached the driven rail (rail_sense into the
        C-element).
      - pulse bench, row pulse_growth (tt, ss_cold)
+     - pulse bench prints nothing at tt now (signoff/pending); growth was 1.000 before the stacks changed
    * - R2. Rails driven hard to vdd and vss made each stage's ramp exponential in its input level, so
        the phase gain grew from 0.25 at mid-supply to 2 to 5 at +-100 mV at ss_cold.
      - high
      - The rail driver is the tail current of the pair; g_ph <= 0.5 at mid-supply, <= 1 at every
        level held; overshoot read on the raw output at mid-supply and +-50 mV.
      - step bench, row stability (every corner); follow bench, row follow_ripple
+     - stability met at tt (6.0 %) and ff_hot (3.2 %), missed at ss_cold (79.3 %, mid-supply + 50 mV); ripple met (0.58 mV worst)
    * - R3. Short pulses were swallowed by a decode gate's slow edges on a large driver gate, giving a
        dead band of 2 to 10 mV.
      - high
      - Output stacks gated directly by the restore outputs; charge per pulse within 10 % of
        I_drv dt down to 3 % of t_x, up and down matched.
      - pulse bench, rows pulse_charge and pulse_match (tt, ss_cold)
+     - pulse rows not printed (signoff/pending); transistor THD not built
    * - R4. The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
        tt and still miss the level and corner dependence.
      - medium
      - The model carries every node from phase to phase, the rail as a state, currents from DC
        tables of fi_stage.
      - model rows (not built yet)
+     - not built (model)
    * - R5. At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
        and the limit cycle stopped; no locked corner combines these.
      - high
      - Sizing rule on rail leakage; follow and start-up at ff_hot with vdd = 0.45 V.
      - rows follows_hot_low_supply, startup_hot_low_supply, startup_hot_low_supply_yield
+     - missed: 56.9 mV, start_ok 0, 8 of 40 samples
    * - R6. Slew read on the cycle-averaged output turned 3 V/ms into 1.5 to 2.3 V/ms.
      - medium
      - Slew is the 20-80 % slope of the raw output.
      - slew bench, rows slew_rise and slew_fall
+     - met: 2.27 V/ms rising, 2.06 V/ms falling at ss_cold, extracted
    * - R7. Decks of fixed length run thousands of cycles at ff_hot and break the CI time.
      - medium
      - Every deck measures f_lc first and is sized in limit cycles.
      - every bench (probe_cycles.inc); CI time in doc/budget.md
+     - whole make test 11 min 17 s on 8 cores
    * - R8. The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
        driver slip moves model and transistors together).
      - medium
      - A decade slip on one input stage's signal device (the pfet since the reset phase) and on
        the pull-down; layout faults rebuild the extraction.
      - [[fault]] entries; the logic fault is planted, the circuit and layout faults not yet
+     - input-stage fault (reset gate to vss) fails follows_typical; logic fault fails lut_logic; layout fault fails lvs; the model's fault not built
    * - L1. g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
      - low
      - g per cycle is 2 I_drv t_x / (n U_T C_L); f_lc >= 60 kHz at ss_cold.
      - idd bench (f_lc at every corner)
+     - f_lc 49 kHz at ss_cold, 973 kHz at tt (extracted, scratch follow runs)
    * - L2. The switching law and the netlists named polarities differently.
      - low
      - The law is written for a, b (stage above vdd/2); each netlist states its inversions.
      - lut bench, row lut_logic
+     - lut_logic met, 0 errors at every corner
    * - L3. The offset budget left out restore_inv's threshold mismatch.
      - medium
      - Included, referred to the input.
      - offset bench, row offset_sigma
+     - offset_sigma met: 5.33 mV
    * - L4. A failed start-up could print a stale start_ok; step levels were not taken from the settled
        output.
      - medium
      - start_ok prints 0 on a failure and needs 20 rail_b edges in the last 30 cycles; 10 % and
        90 % from the settled levels.
      - startup and step benches, with their measurement tests
+     - as before; their tests pass
    * - L5. The nfet-side ramp spreads only 8.5x from ss_cold to tt, so stability is not settled at the
        slow corner alone.
      - medium
      - The stability row runs at every corner.
      - step bench, row stability
+     - see R2
    * - S1. At ss_cold with the input at mid-supply - 50 mV, the FI nfet alone sets the falling phase:
        at 15 pA/um and 0.6 fF/um no width reaches t_x <= 7.7 us, so g_ph is about 2.3 and a 10 mV
        step overshoots some 130 %.
@@ -108,6 +121,7 @@ Review of the reset-phase architecture
 .. list-table::
    :header-rows: 1
    :widths: 26 7 27 20 20
+     - fixed by the reset phase
 
    * - Failing case
      - Severity
@@ -119,11 +133,13 @@ Review of the reset-phase architecture
      - medium
      - Both output stacks are enabled only in the rising phase.
      - offset bench, row offset_sigma
+     - offset_sigma met: 5.33 mV
    * - A2. rail_sense released the reset while the stage outputs were still at 0.1 to 0.3 V, so each
        rising phase began from a different level (an integrating lead again).
      - high
      - Schmitt stage resized: rising trip near 0.72 vdd, falling trip near 0.4 vdd.
      - pulse bench, row pulse_growth
+     - rail_sense removed; reset ends on the restore outputs (see V1)
    * - A3. The down pulse passes one inverter more than the up pulse (a from p), and the L = 0.5
        pull-up spread between corners far more than the nfet pull-down (1.66x stronger at tt,
        0.63x at ss_cold): down pulses were lost at tt and the follower sat 9 to 14 mV high at
@@ -132,12 +148,14 @@ Review of the reset-phase architecture
      - Pull-up at L = 0.35, which spreads as the nfets do; now 1.7 mV at tt. The one-inverter
        skew remains (pulse_match 70.6 % at tt).
      - pulse bench (rows pulse_charge, pulse_match); follow and step benches at mid-supply - 50 mV
+     - pull-up now a two-device stack; pulse rows not printed
    * - A4. The weak-inversion restore stage moves only some 4 n U_T past its trip, so with the trip
        near vdd/2 it read the crossing after the leading stage had reached its rail: a 10.8 ns
        difference reached the driver as 2 ns at ff_hot.
      - high
      - Threshold stage with a lower trip and more current at the trip; 4 ns in the same case.
      - pulse bench; follow bench at ff_hot
+     - restore threshold nfet now W = 4
    * - A5. In the tail regime the shared rail sits only the input pfets' Vsg above the input, some
        60 mV at ff_hot with 16/0.35 devices, so below mid-supply the stage outputs cannot pass the
        restore threshold in time; longer devices leave the tail regime at ss_cold + 50 mV.
@@ -145,6 +163,7 @@ Review of the reset-phase architecture
      - Input pfets at L = 0.42 as a compromise: follows met at every locked corner (22.4 mV
        worst); the follower at ff_hot, 0.45 V (90 mV) remains open.
      - rows follows, stability, follows_hot_low_supply
+     - input pfets 4 x 3/0.5: follows met at every locked corner (21.7 mV at ff_hot)
    * - A6. The pull-down's loop gain is highest at ss_cold (the nfet driver spreads less than the pfet
        tail), and the stages lose headroom at mid-supply + 50 mV: a 10 mV down-step overshot
        169 %.
@@ -152,3 +171,61 @@ Review of the reset-phase architecture
      - Pull-down stacks narrowed; 4.0 % now, at the cost of slew (1.05 V/ms falling at
        ss_cold, open).
      - step bench, row stability
+     - see R2
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 7 27 20 20
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Result now
+   * - V1. Slew lost to dead time: the rising phase waited while the lagging stage crept from the
+       restore trip to 0.72 vdd (73 us cycle at ss_cold).
+     - high
+     - The look-up ends the rising phase at the restore crossings; two-device output stacks.
+     - slew_rise, slew_fall, stability
+     - slew met (2.27 and 2.06 V/ms, extracted); stability missed at ss_cold
+   * - V2. The signal window leaves the tail regime at fast and skewed corners (restore trip above
+       the stage outputs' ceiling).
+     - high
+     - Restore trip lowered, input pfets at L = 0.5; a trip of like devices not built.
+     - follows_hot_low_supply; doc/corners.md
+     - missed: 56.9 mV at ff, 70 C, 0.45 V; fs fails (doc/corners.md)
+   * - V3. The pull-down's gain per cycle leaves its budget at sf.
+     - high
+     - Not fixed: a driver current that tracks the tail is not built.
+     - doc/corners.md; signoff/pending skew_sf
+     - open
+   * - V4. Up and down pulses take unequal paths.
+     - medium
+     - Not fixed: the P path still has one gate more.
+     - pulse_match
+     - not printed (signoff/pending)
+   * - V5. Thresholds that must stay ordered were made of unlike devices.
+     - high
+     - rail_sense removed: the reset ends on the restore outputs themselves, so no second
+       threshold must keep its order.
+     - startup_yield; doc/corners.md trip table
+     - startup_yield met, 40 of 40
+   * - V6. Bandwidth, slew and stability rest on tiny pull-up devices.
+     - high
+     - Current-setting devices of 0.8 and 1.5 um2; the mismatch rows show the ringing at
+       mid-supply + 50 mV, not the drivers, dominates.
+     - follower_bandwidth_mismatch, stability_mismatch, slew mismatch rows (20 samples)
+     - missed (signoff/pending)
+   * - V7. Lighter loads destabilise the follower.
+     - medium
+     - Not done: the load sweep is not built.
+     - none yet
+     - open
+   * - V8. The idle pull-up leaks into the output at hot corners.
+     - medium
+     - Pull-up switch at L = 0.5 (12 against 65 nA/um at ff, 70 C).
+     - follows at ff_hot
+     - met: 21.7 mV at ff_hot, extracted

@@ -9,6 +9,7 @@ RESULTS = "build/signoff/digota/spec/values.csv"
 LIMITS = ["signoff/digota.limits.toml", "signoff/digota.toml"]
 README = "README.md"
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+SOURCES = {"configured": "extracted"}
 
 
 def limits():
@@ -33,9 +34,16 @@ def table(values):
         if not found:
             lines.append(f"| {name} | {bound} {unit} | none | | | not measured (see signoff/pending) |")
             continue
-        figures = ", ".join(f"{float(value):.3g}" for _, value, _ in found)
-        where = ", ".join(where for where, _, _ in found)
-        sources = ", ".join(sorted({source for _, _, source in found}))
+        if "samples" in spec and "statistic" not in spec:
+            numbers = [float(value) for _, value, _ in found]
+            outside = sum(not holds(spec, number) for number in numbers)
+            figures = f"{min(numbers):.3g} to {max(numbers):.3g}, {outside} of {len(numbers)} outside"
+            where = f"{found[0][0].split(' sample')[0]}, {len(numbers)} samples"
+        else:
+            figures = ", ".join(f"{float(value):.3g}" for _, value, _ in found)
+            where = ", ".join(where for where, _, _ in found)
+        # configured netlists are the drawn core's extraction
+        sources = ", ".join(sorted({SOURCES.get(source, source) for _, _, source in found}))
         met = all(holds(spec, float(value)) for _, value, _ in found)
         status = "met" if met else "missed (see signoff/pending)"
         if stretch:
