@@ -84,8 +84,8 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
-CI (.ci/run) installs what it uses and runs `make test`. The whole run takes about 7 minutes on
-8 cores (doc/budget.md).
+CI (.ci/run) installs what it uses and runs `make test`. `make test` took 11 min 17 s on 8 cores
+in the work tree; it has not been timed on a clean clone since the layout was added.
 
 ## Documents
 

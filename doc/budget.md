@@ -59,3 +59,17 @@ overshoot at mid-supply + 50 mV at ss_cold (4.0 % now, 21.4 % with the pull-down
 The whole `signoff run signoff/digota.toml` took 7 min 9 s of wall time on 8 cores (about 53 min
 of CPU), and .ci/run on a clean clone 7 min 54 s in all, of which the 40-sample offset and start-up rows are the largest part; the aim is 30
 minutes. The longest single bench is follow at ss_cold, about 1 minute.
+
+## Drawn core
+
+Supply current of the extracted core, follower held at mid-supply, from the follow bench's
+idd_na (`signoff sim` runs on the extracted netlist, and the idd row of the whole run at tt):
+
+| corner | f_lc | I_dd |
+|---|---|---|
+| tt (0.5 V, 27 C) | 973 kHz | 171 nA (row supply_current, whole run) |
+| ss_cold (0.45 V, 0 C) | 49 kHz | 7.1 nA |
+| ff_hot (0.55 V, 70 C) | 4.86 MHz | 1194 nA |
+
+Driver currents with the gates held and out at vdd/2 (out_driver's DC bench, schematic): 32 nA up
+and 47 nA down at ss, 0 C; 684 nA up and 521 nA down at tt.

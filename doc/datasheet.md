@@ -105,7 +105,6 @@ both rows joins its tracks with a met3 column. The input pfets form one common-c
 of two-finger units (D A B B A D, 4 um fingers) with a dummy at each end tied to vsp; the P-side
 and M-side copies of fi_stage, restore_inv and rail_sense are mirrored about the pair's axis,
 their nets on neighbouring track levels; the output driver is at the left edge, the look-up and
-rail driver at the right. The core is 60.3 um by 32.8 um (1980 um2) and passes KLayout's and
-Magic's DRC and LVS (signoff/digota_core.toml). As a follower, extracted, it holds its input
-within 4.1 mV at tt and 1.0 mV at ss_cold, but 38.7 mV at ff_hot misses the 25 mV row
-(doc/failures.md, signoff/pending).
+rail driver at the right. The core is 54.2 um by 26.2 um (1417 um2) and passes KLayout's and Magic's DRC and LVS
+(signoff/digota_core.toml). As a follower, extracted, it holds its input within 6.6 mV at tt,
+1.9 mV at ss_cold and 21.7 mV at ff_hot (whole run of `make test`, README's table).
