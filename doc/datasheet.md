@@ -85,8 +85,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Plots
 
-The plots are drawn by `make plots` (doc/plots.py) from the waveforms of the same sign-off run
-as the README's table, on the schematic.
+The plots are drawn by `make plots` (doc/plots.py). The ones below come from the whole run of the
+first circuit, on its schematic. They have not been redrawn for the present circuit and its drawn
+core.
 
 | plot | content |
 |---|---|
