@@ -3,6 +3,7 @@
 .include cells/rail_driver.spice
 .include cells/fi_stage.spice
 .include cells/restore_inv.spice
+.include cells/out_driver.spice
 .param tramp=10u hold=20u
 .csparam t_stop={tramp+19*hold}
 
@@ -29,9 +30,11 @@ vsm src_m 0 pwl(0 0
 rsp src_p sp 10k
 rsm src_m sm 10k
 
-* look-up and its rail driver
+* look-up, its rail driver, and the output driver that shares its inputs and rail_b
 xlut sp sm rail_b vdd 0 cm_lut
 xrail rail_b vsp vsn vdd 0 rail_driver
+xout sp sm rail_b out vdd 0 out_driver
+vout out 0 pwl(0 0 {tramp} {vdd/2})
 
 * floating rails loaded by both input stages, held at mid-supply, and their next stages
 xfp mid fp vsp vsn rail_b vdd 0 fi_stage
@@ -39,7 +42,7 @@ xfm mid fm vsp vsn rail_b vdd 0 fi_stage
 xrp fp p vdd 0 restore_inv
 xrm fm m vdd 0 restore_inv
 
-* estimated wire loads as in digota
+* estimated wire loads
 cw_fp fp 0 1f
 cw_fm fm 0 1f
 cw_vsp vsp 0 2f

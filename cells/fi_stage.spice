@@ -1,7 +1,7 @@
 * floating-inverter input stage
 * Inverts: out falls as in rises. Both sources sit on the shared floating rails vsp and vsn,
 * so the rail driver is the tail of the pair that the two stages form. rst is rail_b, high in
-* the falling phase: the reset device then returns out to vss at full gate drive, because the
+* the reset phase: the reset device then returns out to vss at full gate drive, because the
 * lvt nfet at |Vgs| near vdd/2 is far too weak to end that phase by itself (about 30 pA/um at
 * ss, 0 C, 0.45 V).
 .subckt fi_stage in out vsp vsn rst vdd vss

@@ -9,7 +9,7 @@
 * ceiling at ff, 70 C with the drawn wiring; its threshold mismatch reaches the input at about
 * 0.6 V/V.
 xmp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmn1 n1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn1 n1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sharpening stage, small to keep the threshold stage's load light
 xmp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
