@@ -40,7 +40,7 @@ Review of the plan
      - The rail driver is the tail current of the pair; g_ph <= 0.5 at mid-supply, <= 1 at every
        level held; overshoot read on the raw output at mid-supply and +-50 mV.
      - step bench, row stability (every corner); follow bench, row follow_ripple
-     - stability met at tt (6.0 %) and ff_hot (3.2 %), missed at ss_cold (79.3 %, mid-supply + 50 mV); ripple met (0.58 mV worst)
+     - stability met: 7.1 % at tt, 15.0 % at ss_cold, 6.1 % at ff_hot, but 18 of 20 mismatch samples at ss_cold over 20 % (stability_mismatch, open); ripple met (0.95 mV worst)
    * - R3. Short pulses were swallowed by a decode gate's slow edges on a large driver gate, giving a
        dead band of 2 to 10 mV.
      - high
@@ -65,12 +65,12 @@ Review of the plan
      - medium
      - Slew is the 20-80 % slope of the raw output.
      - slew bench, rows slew_rise and slew_fall
-     - met: 2.27 V/ms rising, 2.06 V/ms falling at ss_cold, extracted
+     - met on nominal devices: 2.25 V/ms rising, 2.18 V/ms falling at ss_cold, extracted; the mismatch rows are open
    * - R7. Decks of fixed length run thousands of cycles at ff_hot and break the CI time.
      - medium
      - Every deck measures f_lc first and is sized in limit cycles.
      - every bench (probe_cycles.inc); CI time in doc/budget.md
-     - whole make test 11 min 17 s on 8 cores
+     - whole make test 11 min 8 s on 8 cores in the work tree
    * - R8. The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
        driver slip moves model and transistors together).
      - medium
@@ -92,7 +92,7 @@ Review of the plan
      - medium
      - Included, referred to the input.
      - offset bench, row offset_sigma
-     - offset_sigma met: 5.33 mV
+     - offset_sigma met: 6.02 mV
    * - L4. A failed start-up could print a stale start_ok; step levels were not taken from the settled
        output.
      - medium
@@ -114,6 +114,7 @@ Review of the plan
        276 us at mid-supply - 50 mV at ss_cold, and the cycle stopped at + 50 mV. The falling
        phase is now a reset at full gate drive and carries no signal.
      - follow and step benches at ss_cold; doc/budget.md
+     - fixed by the reset phase: follows met at every locked corner
 
 Review of the reset-phase architecture
 --------------------------------------
@@ -121,7 +122,6 @@ Review of the reset-phase architecture
 .. list-table::
    :header-rows: 1
    :widths: 26 7 27 20 20
-     - fixed by the reset phase
 
    * - Failing case
      - Severity
@@ -133,7 +133,7 @@ Review of the reset-phase architecture
      - medium
      - Both output stacks are enabled only in the rising phase.
      - offset bench, row offset_sigma
-     - offset_sigma met: 5.33 mV
+     - offset_sigma met: 6.02 mV
    * - A2. rail_sense released the reset while the stage outputs were still at 0.1 to 0.3 V, so each
        rising phase began from a different level (an integrating lead again).
      - high
@@ -163,7 +163,7 @@ Review of the reset-phase architecture
      - Input pfets at L = 0.42 as a compromise: follows met at every locked corner (22.4 mV
        worst); the follower at ff_hot, 0.45 V (90 mV) remains open.
      - rows follows, stability, follows_hot_low_supply
-     - input pfets 4 x 3/0.5: follows met at every locked corner (21.7 mV at ff_hot)
+     - input pfets 4 x 3/0.5: follows met at every locked corner (21.9 mV at ff_hot)
    * - A6. The pull-down's loop gain is highest at ss_cold (the nfet driver spreads less than the pfet
        tail), and the stages lose headroom at mid-supply + 50 mV: a 10 mV down-step overshot
        169 %.
@@ -190,7 +190,7 @@ Review of the first circuit
      - high
      - The look-up ends the rising phase at the restore crossings; two-device output stacks.
      - slew_rise, slew_fall, stability
-     - slew met (2.27 and 2.06 V/ms, extracted); stability missed at ss_cold
+     - slew and stability met on nominal devices (2.25 and 2.18 V/ms, 15.0 %); their mismatch rows open
    * - V2. The signal window leaves the tail regime at fast and skewed corners (restore trip above
        the stage outputs' ceiling).
      - high
@@ -210,9 +210,9 @@ Review of the first circuit
    * - V5. Thresholds that must stay ordered were made of unlike devices.
      - high
      - rail_sense removed: the reset ends on the restore outputs themselves, so no second
-       threshold must keep its order.
-     - startup_yield; doc/corners.md trip table
-     - startup_yield met, 40 of 40
+       threshold must keep its order. The look-up's pfets are L = 0.5, so that it works at fs.
+     - startup_yield; lut_logic; doc/corners.md trip and lut rows
+     - startup_yield met, 40 of 40; lut 0 errors at every crossing (doc/corners.md)
    * - V6. Bandwidth, slew and stability rest on tiny pull-up devices.
      - high
      - Current-setting devices of 0.8 and 1.5 um2; the mismatch rows show the ringing at
@@ -228,4 +228,4 @@ Review of the first circuit
      - medium
      - Pull-up switch at L = 0.5 (12 against 65 nA/um at ff, 70 C).
      - follows at ff_hot
-     - met: 21.7 mV at ff_hot, extracted
+     - met: 21.9 mV at ff_hot, extracted

@@ -36,19 +36,19 @@ in signoff/pending with its reason.
 <!-- results begin -->
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| follower_bandwidth | >= 5 kHz | 6.56 | ss_cold | extracted | met |
-| slew_rise | >= 2 V/ms | 2.27 | ss_cold | extracted | met |
-| slew_fall | >= 2 V/ms | 2.06 | ss_cold | extracted | met |
-| supply_current | <= 200 nA | 171 | tt | extracted | met |
+| follower_bandwidth | >= 5 kHz | 7.86 | ss_cold | extracted | met |
+| slew_rise | >= 2 V/ms | 2.25 | ss_cold | extracted | met |
+| slew_fall | >= 2 V/ms | 2.18 | ss_cold | extracted | met |
+| supply_current | <= 200 nA | 172 | tt | extracted | met |
 | startup_yield | >= 0.95  | 1 | ss_cold, mean of 40 samples | extracted | met |
-| offset_sigma | <= 8 mV | 5.33 | tt, sigma of 40 samples | extracted | met |
-| supply_rejection | <= 3.2 mV | 1.04 | tt | extracted | met |
+| offset_sigma | <= 8 mV | 6.02 | tt, sigma of 40 samples | extracted | met |
+| supply_rejection | <= 3.2 mV | 0.411 | tt | extracted | met |
 | thd | <= 2 % | none | | | not measured (see signoff/pending) |
-| low_supply_follower | <= 25 mV | 19.6 | tt vdd=0.4 | extracted | met, stretch |
+| low_supply_follower | <= 25 mV | 19.3 | tt vdd=0.4 | extracted | met, stretch |
 | open_loop_gain | >= 40 dB | none | | | not measured (see signoff/pending) |
-| follows_typical | <= 25 mV | 6.61 | tt | extracted | met |
-| follows | <= 25 mV | 6.61, 1.92, 21.7 | tt, ss_cold, ff_hot | extracted | met |
-| stability | <= 20 % | 5.98, 79.3, 3.21 | tt, ss_cold, ff_hot | extracted | missed (see signoff/pending) |
+| follows_typical | <= 25 mV | 5.16 | tt | extracted | met |
+| follows | <= 25 mV | 5.16, 1.28, 21.9 | tt, ss_cold, ff_hot | extracted | met |
+| stability | <= 20 % | 7.1, 15, 6.12 | tt, ss_cold, ff_hot | extracted | met |
 | startup | >= 1  | 1, 1, 1 | tt, ss_cold, ff_hot | extracted | met |
 | lut_logic | <= 0  | 0, 0, 0 | tt, ss_cold, ff_hot | schematic | met |
 | model_agreement | <= 25 % | none | | | not measured (see signoff/pending) |
@@ -56,15 +56,15 @@ in signoff/pending with its reason.
 | lut_view_reset | <= 0  | none | | | not measured (see signoff/pending) |
 | lut_flow_slack | >= 0 ns | none | | | not measured (see signoff/pending) |
 | lut_flow_violations | <= 0  | none | | | not measured (see signoff/pending) |
-| follow_ripple | <= 5 mV | 0.436, 0.156, 0.579 | tt, ss_cold, ff_hot | extracted | met |
+| follow_ripple | <= 5 mV | 0.576, 0.153, 0.952 | tt, ss_cold, ff_hot | extracted | met |
 | follows_hot_low_supply | <= 25 mV | 56.9 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | pulse_growth | <= 1.1  | none | | | not measured (see signoff/pending) |
 | pulse_charge | <= 3 % | none | | | not measured (see signoff/pending) |
 | pulse_match | <= 10 % | none | | | not measured (see signoff/pending) |
 | startup_hot_low_supply_yield | >= 0.95  | 0.2 | ff_hot vdd=0.45, mean of 40 samples | extracted | missed (see signoff/pending) |
-| follower_bandwidth_mismatch | >= 5 kHz | 0.875 to 165, 8 of 20 outside | ss_cold, 20 samples | extracted | missed (see signoff/pending) |
-| stability_mismatch | <= 20 % | 14.6 to 410, 19 of 20 outside | ss_cold, 20 samples | extracted | missed (see signoff/pending) |
+| follower_bandwidth_mismatch | >= 5 kHz | 0.665 to 165, 6 of 20 outside | ss_cold, 20 samples | extracted | missed (see signoff/pending) |
+| stability_mismatch | <= 20 % | 10.7 to 133, 18 of 20 outside | ss_cold, 20 samples | extracted | missed (see signoff/pending) |
 | slew_rise_mismatch | >= 2 V/ms | none | | | not measured (see signoff/pending) |
 | slew_fall_mismatch | >= 2 V/ms | none | | | not measured (see signoff/pending) |
 <!-- results end -->

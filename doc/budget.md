@@ -67,9 +67,9 @@ idd_na (`signoff sim` runs on the extracted netlist, and the idd row of the whol
 
 | corner | f_lc | I_dd |
 |---|---|---|
-| tt (0.5 V, 27 C) | 973 kHz | 171 nA (row supply_current, whole run) |
+| tt (0.5 V, 27 C) | 961 kHz | 172 nA (row supply_current, whole run) |
 | ss_cold (0.45 V, 0 C) | 49 kHz | 7.1 nA |
 | ff_hot (0.55 V, 70 C) | 4.86 MHz | 1194 nA |
 
-Driver currents with the gates held and out at vdd/2 (out_driver's DC bench, schematic): 32 nA up
-and 47 nA down at ss, 0 C; 684 nA up and 521 nA down at tt.
+Driver currents with the gates held and out at vdd/2 (benches/drv.sp, schematic): 32 nA up
+and 58 nA down at ss, 0 C; 684 nA up and 637 nA down at tt.

@@ -68,10 +68,11 @@ chapter 4. The changes and their reasons are listed below.
 The tail-current regime needs room for both the input pfet and the rail pfet between the input
 and vdd, and the stage outputs must be able to rise above the restore trip while both stages
 conduct. At 0.45 V that window is narrow. At ss, 0 C the rail pfet leaves its tail regime for
-inputs near mid-supply + 50 mV, where 10 mV steps overshoot (open, doc/failures.md). At ff, 70 C,
-0.45 V the stage outputs reach the rail before the restore trip for inputs below mid-supply, and
-the output sits up to 57 mV high (open). At the process skews fs and sf the follower does not
-hold over the full range (doc/corners.md). The README's table and signoff/pending give the
+inputs near mid-supply + 50 mV, where 10 mV steps overshoot by 15 % on nominal devices and by
+more than 20 % in most mismatch samples (open, doc/failures.md). At ff, 70 C, 0.45 V the stage
+outputs reach the rail before the restore trip for inputs below mid-supply, and the output sits
+up to 57 mV high (open). The process skew sf holds at 70 C, 0.45 V but rings at 0 C, and fs
+does not hold (doc/corners.md). The README's table and signoff/pending give the
 figures and the open items.
 
 ## Figures
@@ -106,6 +107,6 @@ both rows joins its tracks with a met3 column. The input pfets form one common-c
 of two-finger units (D A B B A D, 4 um fingers) with a dummy at each end tied to vsp; the P-side
 and M-side copies of fi_stage, restore_inv and rail_sense are mirrored about the pair's axis,
 their nets on neighbouring track levels; the output driver is at the left edge, the look-up and
-rail driver at the right. The core is 54.2 um by 26.2 um (1417 um2) and passes KLayout's and Magic's DRC and LVS
+rail driver at the right. The core is 55.1 um by 26.2 um (1441 um2) and passes KLayout's and Magic's DRC and LVS
 (signoff/digota_core.toml). As a follower, extracted, it holds its input within 6.6 mV at tt,
-1.9 mV at ss_cold and 21.7 mV at ff_hot (whole run of `make test`, README's table).
+1.3 mV at ss_cold and 21.9 mV at ff_hot (whole run of `make test`, README's table).

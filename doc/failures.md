@@ -87,9 +87,9 @@ restore and rail-sense output against the 1 to 2 fF estimated; dropping every wi
 took 47 mV to 32 mV, and both changes together to 24 mV. Packing the channel tracks took the
 layout from 47 mV to 38.7 mV. A finger-by-finger ABBA pair of two 8 um fingers a side keeps the
 schematic's bin and gave 30.8 mV at ff_hot, but 6.9 mV at tt and 5.2 mV at ss_cold, because
-its outer fingers give fp twice the drain junction of fm; it was not kept. Open: the stage is
-to be sized as it is drawn (the input pfet as four repeated w = 4 devices, which the layout
-script takes as the same island) and re-centred at ff, 70 C with the extracted loads.
+its outer fingers give fp twice the drain junction of fm; it was not kept. The stage is now
+written as drawn and re-centred at ff, 70 C with the extracted loads (the next two entries):
+follows_drawn holds at every corner.
 
 ## Slew lost to the creep after the restore crossing
 The slew bench at ss, 0 C, 0.45 V gave 1.45 V/ms rising and 1.05 V/ms falling on the schematic.
@@ -122,21 +122,27 @@ The extracted core put 10 to 13 fF on each stage output against the 1 fF estimat
 follower at ff, 70 C, 0.55 V sat 39.8 mV above an input at mid-supply - 50 mV (follow bench on
 the extracted netlist). At low inputs the stage outputs reach the floating rail before the
 restore trip, and the pulse is compressed. A wider threshold nfet in restore_inv (W = 4, trip
-lower) with input pfets at L = 0.5 gives 21.7 mV there; the cost is the next entry.
+lower) with input pfets at L = 0.5 gives 21.9 mV there (whole run); the cost is the next entry.
 
-## Overshoot at mid-supply + 50 mV at ss, 0 C (open)
-At ss, 0 C, 0.45 V and an input of 0.275 V the rail pfet leaves its tail regime (vsp within a
-few U_T of vdd), the crossing time grows exponentially with the input level, and the gain per
-cycle grows with it. Three attempts, each on the extracted netlist, step bench at ss_cold:
+## Overshoot at mid-supply + 50 mV at ss, 0 C
+At ss, 0 C, 0.45 V and an input of 0.275 V the rail pfet leaves its tail regime (vsp within
+about 15 mV of vdd), the crossing time grows with the input level, and the gain per cycle there
+is near 1 (1.3 to 1.45 per cycle read off one step: 10 mV corrected by 3.3 mV, then 6.7 mV by
+9.7 mV). Attempts, each on the extracted netlist, step bench at ss_cold:
 1. Input pfets 4 x 4/0.42, restore nfet W = 3, pull-up 2/0.5: 53 % overshoot (and 39.8 mV of
    follower error at ff_hot).
 2. Input pfets 4 x 3/0.5, restore nfet W = 4, pull-up 2/0.5: 30.8 % (up-step at 0.275 V), but
    slew 1.96 V/ms rising and 1.63 V/ms falling.
-3. The same with the pull-up at 1.6/0.5 (kept): 79 % on the down-step at 0.285 V, slew 2.27 and
-   2.06 V/ms. A weaker pull-up did not lower the overshoot: the case is the tail leaving its
-   regime, not the driver's size.
-The steps at mid-supply and mid-supply - 50 mV stay under 1 %. A fix needs headroom for the tail
-at the top of the window, or a driver current that tracks the tail (design review V3).
+3. The same with the pull-up at 1.6/0.5: 79 % on the down-step at 0.285 V, slew 2.27 and
+   2.06 V/ms. With the look-up's pfets then moved to L = 0.5 (for fs), 33 % and 1.56 V/ms
+   falling.
+4. Pull-down at W = 3.5 (kept): 15.0 % nominal, slew 2.25 and 2.18 V/ms. W = 4 gave 144 %, a
+   restore stage of half the size 53 %, the rail pfet 1.2 or 1.4 um wide 37 % and 61 %.
+The nominal row now holds, but without margin: the figure jumps by tens of % for small changes
+because a step falls at a different point of a 20 to 30 us cycle, and over 20 mismatch samples
+18 overshoot by more than 20 % (stability_mismatch, open). The slew figures move the same way,
+by about one cycle in the four or five that the 20-80 % edge takes. A fix needs headroom for
+the tail at the top of the window, or a driver current that tracks the tail (design review V3).
 
 ## Follower at ff, 70 C, 0.45 V (open)
 The stage outputs reach the floating rail before the restore trip at low inputs, and the idle
@@ -152,9 +158,18 @@ trip's spread over these corners (doc/corners.md: trip 0.53 vdd at ff, 70 C, 0.4
 
 ## Skew corners fs and sf (open)
 At fs the pfets gain some 300 times on ss at |Vgs| = vdd/2 while the nfets lose, so the restore
-trip rises to 0.61 to 0.65 vdd, above the stage outputs' ceiling, and the pull-up is 30 times
-the pull-down (doc/corners.md): the follower sits 46 to 201 mV off. At sf the pull-down is 25
-times the pull-up, and the down-steps overshoot at 0 C. Attempts so far: the trip lowered
-(above), and the enable moved into the decode gates with L = 0.5 pfets (which cured the up gate
-sitting at mid-rail at fs). Neither skew is a corner of signoff/digota.toml: a trip and a driver
-balance made of like devices are the next step (design review V2, V3, V5).
+trip rises to 0.61 to 0.65 vdd, above the stage outputs' ceiling, and the pull-up is 26 times the
+pull-down at 0 C (doc/corners.md): the follower sits 46 to 204 mV off. At sf, 0 C the pull-down
+is 30 times the pull-up, and 10 mV steps overshoot 1102 % on the extracted core (step bench). At
+sf, 70 C, 0.45 V every row holds, so that condition is a corner of signoff/digota.toml. Attempts
+so far: the restore trip lowered, the enable moved into the decode gates with L = 0.5 pfets (the
+up gate sat at mid-rail at fs), and the look-up's pfets at L = 0.5 (next entry). A trip and a
+driver balance made of like devices are the next step (design review V2, V3, V5).
+
+## The look-up logic failed at fs
+With the C-element's pfets at L = 0.35, the lut bench gave 4 wrong outputs at fs, 0 C and
+fs, 70 C (scratch configuration with the skew corners): the off pfets leak about as much there
+as the W = 2 nfet stacks conduct, so rail_b sat between the rails. Every pfet of cm_lut is now
+L = 0.5, and the reset pfets W = 1.2 so that rail_b still rises within 2.2 us at sf, 0 C (it took
+9.8 us at W = 0.42). The lut bench now gives 0 errors at tt, ss_cold, ff_hot, fs and sf at 0 and
+70 C, 0.45 V.
