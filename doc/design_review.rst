@@ -70,7 +70,7 @@ Review of the plan
      - medium
      - Every deck measures f_lc first and is sized in limit cycles.
      - every bench (probe_cycles.inc); CI time in doc/budget.md
-     - whole make test 11 min 8 s on 8 cores in the work tree
+     - .ci/run on a clean clone: 11 min 53 s on 8 cores
    * - R8. The planted faults would not fail the rows named (a 2:1 FI slip moves follows by 12 mV; a
        driver slip moves model and transistors together).
      - medium

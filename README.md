@@ -47,16 +47,16 @@ in signoff/pending with its reason.
 | low_supply_follower | <= 25 mV | 19.3 | tt vdd=0.4 | extracted | met, stretch |
 | open_loop_gain | >= 40 dB | none | | | not measured (see signoff/pending) |
 | follows_typical | <= 25 mV | 5.16 | tt | extracted | met |
-| follows | <= 25 mV | 5.16, 1.28, 21.9 | tt, ss_cold, ff_hot | extracted | met |
-| stability | <= 20 % | 7.1, 15, 6.12 | tt, ss_cold, ff_hot | extracted | met |
-| startup | >= 1  | 1, 1, 1 | tt, ss_cold, ff_hot | extracted | met |
-| lut_logic | <= 0  | 0, 0, 0 | tt, ss_cold, ff_hot | schematic | met |
+| follows | <= 25 mV | 5.16, 1.28, 21.9, 3.98 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
+| stability | <= 20 % | 7.1, 15, 6.12, 2.42 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
+| startup | >= 1  | 1, 1, 1, 1 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
+| lut_logic | <= 0  | 0, 0, 0, 0 | tt, ss_cold, ff_hot, sf_hot | schematic | met |
 | model_agreement | <= 25 % | none | | | not measured (see signoff/pending) |
 | lut_view_bench | <= 0  | none | | | not measured (see signoff/pending) |
 | lut_view_reset | <= 0  | none | | | not measured (see signoff/pending) |
 | lut_flow_slack | >= 0 ns | none | | | not measured (see signoff/pending) |
 | lut_flow_violations | <= 0  | none | | | not measured (see signoff/pending) |
-| follow_ripple | <= 5 mV | 0.576, 0.153, 0.952 | tt, ss_cold, ff_hot | extracted | met |
+| follow_ripple | <= 5 mV | 0.576, 0.153, 0.952, 0.281 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | follows_hot_low_supply | <= 25 mV | 56.9 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | pulse_growth | <= 1.1  | none | | | not measured (see signoff/pending) |
@@ -84,8 +84,8 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
-CI (.ci/run) installs what it uses and runs `make test`. `make test` took 11 min 17 s on 8 cores
-in the work tree; it has not been timed on a clean clone since the layout was added.
+CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with an empty HOME,
+.ci/run took 11 min 53 s on 8 cores; the table above comes from that run.
 
 ## Documents
 

@@ -56,9 +56,9 @@ overshoot at mid-supply + 50 mV at ss_cold (4.0 % now, 21.4 % with the pull-down
 
 ## CI time
 
-The whole `signoff run signoff/digota.toml` took 7 min 9 s of wall time on 8 cores (about 53 min
-of CPU), and .ci/run on a clean clone 7 min 54 s in all, of which the 40-sample offset and start-up rows are the largest part; the aim is 30
-minutes. The longest single bench is follow at ss_cold, about 1 minute.
+With the drawn core, .ci/run on a clean clone with an empty HOME took 11 min 53 s on 8 cores
+(make test in the work tree: 11 min 8 s wall, about 80 min of CPU), against an aim of 30 minutes.
+The 40-sample offset and start-up rows and the 20-sample step and slew rows are the largest part.
 
 ## Drawn core
 
