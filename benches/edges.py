@@ -97,13 +97,19 @@ def overshoot_pct(time, out, move):
     return 100 * max(float(np.max(beyond)), 0.0) / abs(after - before)
 
 
-def step(data, average=20, drift=1e-3):
-    """Bandwidth of the 10 mV up-step at mid-supply, worst overshoot and settling error of every 10 mV step."""
+def small_steps(data, count, average, drift):
+    """Time, raw output, held levels, mid-supply and the 10 mV steps of a bench that holds count of them."""
     time, out = column(data, "time"), column(data, "v(out)")
     held, half = held_levels(data, average, drift)
     small = steps(held, 0.005, 0.02)
-    if len(small) != 6:
-        raise MeasureError(f"{len(small)} steps of 10 mV found, 6 expected")
+    if len(small) != count:
+        raise MeasureError(f"{len(small)} steps of 10 mV found, {count} expected")
+    return time, out, held, half, small
+
+
+def step(data, average=20, drift=1e-3):
+    """Bandwidth of the 10 mV up-step at mid-supply, worst overshoot and settling error of every 10 mV step."""
+    time, out, held, half, small = small_steps(data, 6, average, drift)
     middle = [one for one in small if one["to"] > one["from"] and abs(one["from"] - half) < 1e-3]
     if len(middle) != 1:
         raise MeasureError(f"{len(middle)} up-steps from mid-supply found, 1 expected")
@@ -113,6 +119,16 @@ def step(data, average=20, drift=1e-3):
         "overshoot_pct": max(overshoot_pct(time, out, one) for one in small),
         "settle_err_mv": 1e3 * max(abs(settled - level) for _, _, level, settled, _ in held),
     }
+
+
+def step_phases(data, average=20, drift=1e-3):
+    """Worst and least overshoot of the eight 10 mV steps at mid-supply + 50 mV, each at another phase."""
+    time, out, _, _, small = small_steps(data, 8, average, drift)
+    rising = sum(move["to"] > move["from"] for move in small)
+    if rising != 4:
+        raise MeasureError(f"{rising} of the 8 steps rise, 4 expected")
+    overshoots = [overshoot_pct(time, out, move) for move in small]
+    return {"overshoot_pct": max(overshoots), "overshoot_least_pct": min(overshoots)}
 
 
 def slew(data, average=20, drift=2e-3):

@@ -184,7 +184,7 @@ def psr(data, average=20, drift=0.5e-3):
 BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr}
 
 # benches measured in their own modules
-MODULES = {"step": "edges", "slew": "edges", "pulse": "pulses", "lut": "logic"}
+MODULES = {"step": "edges", "step_phases": "edges", "slew": "edges", "pulse": "pulses", "lut": "logic"}
 
 
 def bench_function(name):

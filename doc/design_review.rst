@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 worst corner, and was fixed where a case failed. A second reading of the plan added one case on
 the falling phase. The change of architecture that followed (the reset phase) was reviewed the
 same way, by simulating the cases below on the schematic, and the first circuit was reviewed
-again at the locked corners and the process skews (V1 to V8). Each row names the test or run that
+again at the locked corners and the process skews (V1 to V8, and V9 found while mending them).
+Each row names the test or run that
 covers the case and its result in the whole sign-off run that README's table comes from
 (extracted core for every bench of the whole OTA), unless the row names another run.
 
@@ -189,8 +190,9 @@ Review of the first circuit
        restore trip to 0.72 vdd (73 us cycle at ss_cold).
      - high
      - The look-up ends the rising phase at the restore crossings; two-device output stacks.
-     - slew_rise, slew_fall, stability
-     - slew and stability met on nominal devices (2.25 and 2.18 V/ms, 15.0 %); their mismatch rows open
+     - slew_rise, slew_fall, stability, stability_phases
+     - slew and stability met on nominal devices (2.25 and 2.18 V/ms, 15.0 %), but 111 % over eight
+       phases (stability_phases) and the mismatch rows missed: see V9
    * - V2. The signal window leaves the tail regime at fast and skewed corners (restore trip above
        the stage outputs' ceiling).
      - high
@@ -204,9 +206,11 @@ Review of the first circuit
      - open
    * - V4. Up and down pulses take unequal paths.
      - medium
-     - Not fixed: the P path still has one gate more.
-     - pulse_match
-     - not printed (signoff/pending)
+     - Not fixed. Stacks built alike from matched inverters match the pulses (1.44 % at tt,
+       attempt), but remove the dead band that holds the loop at ss_cold (V9); three attempts in
+       doc/failures.md.
+     - pulse_growth, pulse_charge, pulse_match
+     - not printed at tt; 167.7 % and 146.9 % at ss_cold (signoff/pending)
    * - V5. Thresholds that must stay ordered were made of unlike devices.
      - high
      - rail_sense removed: the reset ends on the restore outputs themselves, so no second
@@ -215,8 +219,9 @@ Review of the first circuit
      - startup_yield met, 40 of 40; lut 0 errors at every crossing (doc/corners.md)
    * - V6. Bandwidth, slew and stability rest on tiny pull-up devices.
      - high
-     - Current-setting devices of 0.8 and 1.5 um2; the mismatch rows show the ringing at
-       mid-supply + 50 mV, not the drivers, dominates.
+     - Current-setting devices of 0.8 and 1.5 um2. One 8 um2 pull-up device halves the current's
+       spread (8.3 % against 15.5 %) but slows m and rings; the ringing at mid-supply + 50 mV,
+       not the drivers, dominates (V9).
      - follower_bandwidth_mismatch, stability_mismatch, slew mismatch rows (20 samples)
      - missed (signoff/pending)
    * - V7. Lighter loads destabilise the follower.
@@ -229,3 +234,14 @@ Review of the first circuit
      - Pull-up switch at L = 0.5 (12 against 65 nA/um at ff, 70 C).
      - follows at ff_hot
      - met: 21.9 mV at ff_hot, extracted
+   * - V9. The stability row reads one phase of a long cycle, and the slew rests on a dead band
+       (found in this review, step_phases bench and the pulse waveforms).
+     - high
+     - Not fixed. At ss_cold a pulse free of dead band moves the output at most the gain per
+       cycle times about n U_T (38 mV) per cycle, so 2 V/ms in a 19 us cycle needs a gain near 1
+       at mid-supply, and the top of the window, where the input pair lacks headroom, rings. The
+       present driver's down pulses start about 1 us late, which lowers the gain for small errors
+       only. A wider linear range of the pair or a drive that grows only for long pulses is the
+       way on; four attempts in doc/failures.md.
+     - stability_phases (new row, every corner); stability_mismatch; pulse rows
+     - missed: 111 % at ss_cold (1.5 % tt, 6.2 % ff_hot, 0.8 % sf_hot)

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from edges import slew, step
+from edges import slew, step, step_phases
 from measure import MeasureError, main, read_data
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -21,6 +21,7 @@ HOLD = 40 * PERIOD
 # input levels of the two benches, in their order
 STEP_LEVELS = [MID, MID + 0.01, MID, MID + 0.05, MID + 0.06, MID + 0.05, MID - 0.05, MID - 0.04, MID - 0.05]
 SLEW_LEVELS = [MID, MID - 0.1, MID + 0.1, MID - 0.1]
+PHASE_LEVELS = [MID + 0.05, MID + 0.06] * 4 + [MID + 0.05]
 
 
 def first_order(tau):
@@ -170,10 +171,45 @@ def test_slew_falling_step_given_as_rising_fails():
         slew(data)
 
 
-@pytest.mark.parametrize("measure", [step, slew])
+def phase_responses(special=None):
+    """First-order responses for every step of the phase bench, with some replaced by index."""
+    responses = [first_order(5e-6)] * len(PHASE_LEVELS)
+    for index, shape in (special or {}).items():
+        responses[index] = shape
+    return responses
+
+
+@pytest.mark.parametrize("worst, other", [(3, 6), (6, 3)])
+def test_step_phases_worst_and_least_in_either_order(worst, other):
+    special = {index: second_order(0.05, 2e5) for index in range(1, len(PHASE_LEVELS))}
+    special.update({worst: second_order(0.40, 2e5), other: second_order(0.10, 2e5)})
+    figures = step_phases(waveforms(PHASE_LEVELS, phase_responses(special)))
+    assert figures["overshoot_pct"] == pytest.approx(40.0, abs=1)
+    assert figures["overshoot_least_pct"] == pytest.approx(5.0, abs=0.5)
+
+
+def test_step_phases_without_overshoot():
+    figures = step_phases(waveforms(PHASE_LEVELS, phase_responses()))
+    assert figures["overshoot_pct"] < 1
+
+
+def test_step_phases_missing_step_fails():
+    levels = PHASE_LEVELS[:-1]
+    with pytest.raises(MeasureError, match="7 steps"):
+        step_phases(waveforms(levels, [first_order(5e-6)] * len(levels)))
+
+
+def test_step_phases_five_up_steps_fail():
+    levels = [MID + 0.05, MID + 0.06, MID + 0.07, MID + 0.08, MID + 0.07, MID + 0.08, MID + 0.07,
+              MID + 0.08, MID + 0.07]
+    with pytest.raises(MeasureError, match="4 expected"):
+        step_phases(waveforms(levels, [first_order(5e-6)] * len(levels)))
+
+
+@pytest.mark.parametrize("measure", [step, slew, step_phases])
 @pytest.mark.parametrize("name", ["v(out)", "v(src)", "v(xdut.rail_b)", "v(ref)"])
 def test_missing_column_fails(measure, name):
-    levels = STEP_LEVELS if measure is step else SLEW_LEVELS
+    levels = {step: STEP_LEVELS, slew: SLEW_LEVELS, step_phases: PHASE_LEVELS}[measure]
     data = waveforms(levels, [first_order(5e-6)] * len(levels))
     del data[name]
     with pytest.raises(MeasureError, match="no column"):
@@ -185,7 +221,7 @@ def test_garbled_file_fails():
         read_data(os.path.join(CASES, "edges_garbled.data"))
 
 
-@pytest.mark.parametrize("name", ["step", "slew"])
+@pytest.mark.parametrize("name", ["step", "slew", "step_phases"])
 def test_garbled_file_prints_nothing(name, tmp_path, monkeypatch, capsys):
     shutil.copy(os.path.join(CASES, "edges_garbled.data"), tmp_path / f"{name}.data")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

@@ -68,8 +68,11 @@ chapter 4. The changes and their reasons are listed below.
 The tail-current regime needs room for both the input pfet and the rail pfet between the input
 and vdd, and the stage outputs must be able to rise above the restore trip while both stages
 conduct. At 0.45 V that window is narrow. At ss, 0 C the rail pfet leaves its tail regime for
-inputs near mid-supply + 50 mV, where 10 mV steps overshoot by 15 % on nominal devices and by
-more than 20 % in most mismatch samples (open, doc/failures.md). At ff, 70 C, 0.45 V the stage
+inputs near mid-supply + 50 mV, where 10 mV steps overshoot by 15 % on nominal devices at the
+stability row's step phase, by up to 111 % at other phases of the 20 to 30 us cycle
+(stability_phases, extracted core), and by more than 20 % in most mismatch samples (open,
+doc/failures.md). The slew of 2 V/ms at ss, 0 C rests on the down pulses starting about 1 us
+late, which lowers the gain for small errors only (design review V9). At ff, 70 C, 0.45 V the stage
 outputs reach the rail before the restore trip for inputs below mid-supply, and the output sits
 up to 57 mV high (open). The process skew sf holds at 70 C, 0.45 V but rings at 0 C, and fs
 does not hold (doc/corners.md). The README's table and signoff/pending give the

@@ -153,8 +153,12 @@ pull-up leaks into out. Three attempts, follow bench, worst of the three levels:
    follower rang at mid-supply + 50 mV (246 % and 305 % overshoot).
 3. A lower restore trip (threshold nfet W = 4 and 6): 45.6 mV on the schematic; with the input
    pfets at L = 0.5 and the drawn wiring 57 mV (kept design).
+4. Output stacks built alike (next entry), input pfets 8 x 3/0.5 and the tail at 2/4: 12.6 mV on
+   the extracted core, met; but the same circuit overshoots 84.3 % at ss, 0 C and, with the
+   tail doubled, draws about 231 nA at tt (200 allowed). Not kept.
 The window between the reset level and the tail regime's ceiling is narrower than the restore
-trip's spread over these corners (doc/corners.md: trip 0.53 vdd at ff, 70 C, 0.45 V).
+trip's spread over these corners (doc/corners.md: trip 0.53 vdd at ff, 70 C, 0.45 V); a stronger
+tail widens it, at the price of the typical supply current.
 
 ## Skew corners fs and sf (open)
 At fs the pfets gain some 300 times on ss at |Vgs| = vdd/2 while the nfets lose, so the restore
@@ -173,3 +177,43 @@ as the W = 2 nfet stacks conduct, so rail_b sat between the rails. Every pfet of
 L = 0.5, and the reset pfets W = 1.2 so that rail_b still rises within 2.2 us at sf, 0 C (it took
 9.8 us at W = 0.42). The lut bench now gives 0 errors at tt, ss_cold, ff_hot, fs and sf at 0 and
 70 C, 0.45 V.
+
+## Down pulses short by a gate edge (open)
+Pulse bench, extracted core: at tt every down pulse delivers 66 ns less than I_drv times its
+width (the 509 ns pulse gives 0.87, so the bench prints nothing), at ss, 0 C 1.34 us less; up
+pulses run about 10 ns long. A down pulse starts when dn rises through the NOR's two series
+pfets and nd has discharged, and ends when m turns xmnd2 off early in m's edge. In weak
+inversion a device turns off a few n U_T into its gate edge and turns on only at its end, so
+each end of a pulse must pair a turn-on with a turn-off one gate later. Attempts:
+1. Pull-down stack turned over, wider NOR pfets: tt q_min 73.1 %, match 97.5 %.
+2. Both stacks built alike (start on m, or pb = not p, at the device next to out; end one gate
+   later at the rail device, which also takes the phase enable; matched inverters on p and m):
+   tt match 1.44 %, q_min 36.2 %, growth 1.000. The clean pull-down raised the gain per cycle at
+   ss, 0 C to about 1.1, and the 10 mV steps overshot 393 %.
+3. As 2 with the pull-down at W = 2: 58.9 % overshoot, slew 1.94 / 1.25 V/ms.
+The dead band is what holds the present loop at ss, 0 C (next entry). Not kept.
+
+## Gain per cycle against slew at ss, 0 C (open)
+The stability row's 15.0 % is one phase of the limit cycle: step_phases repeats the 10 mV steps
+at mid-supply + 50 mV at eight phases and reads 111 % at worst at ss_cold on the extracted core
+(least 1.1 %). There the tail pfet runs in triode at every level (vdd - vsp 37 mV at 0.225 V,
+14 mV at 0.285 V; cycle 20.8 to 30.4 us), so the crossing time and the gain per cycle roughly
+double from mid-supply to the top of the window; a mismatch draw moves it further
+(stability_mismatch). Attempts, extracted core, ss, 0 C:
+1. Pull-up current set by one 10/0.8 device behind a 4/0.5 switch: the current's spread over 20
+   samples 8.3 % against 15.5 % (schematic), but with m's slower edges the 0.285 V level rang.
+2. Input pfets 8 x 3/0.5: 18.6 %, 73.6 % over eight phases, slew 2.09 / 2.07 V/ms, follower at
+   ff, 70 C 26.7 mV. Weaker tails (1/5, 1/6): 140 % and 168 %. Restore threshold stage at half
+   size: 84 %.
+3. Stacks built alike (entry above), input pfets 8 x 3/0.5, tail 2/4, pull-down at W = 2: the
+   gain is flat over the window (17.2 % over eight phases, 16.3 kHz, follower at ff, 70 C
+   3.1 mV), but slew_fall 1.07 V/ms and 231 nA at tt. With the pull-down back at W = 3.5: slew
+   2.31 / 2.39 V/ms, but 84.3 % (113.9 % over eight phases).
+Why: with pulses free of a dead band, the charge of a pulse saturates at I_drv t_x / 2 once the
+two inputs differ by about n U_T (38 mV here, from 190 ns/mV and t_x / 2 = 7.2 us), while the
+gain per cycle is I_drv t_x / (2 n U_T C_L). The output can move at most the gain times about
+38 mV per cycle, so 2 V/ms in a 19 us cycle needs a gain near 1 at mid-supply, and the top of
+the window then rings. The present driver meets the nominal rows because its down pulses start
+about 1 us late: small errors see a lower gain than large ones. That dead band is what the
+pulse rows measure. A fix needs a wider linear range of the pair or a drive that grows only for
+long pulses; neither is built.
