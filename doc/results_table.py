@@ -32,7 +32,7 @@ def table(values):
     for name, (bound, unit, stretch, spec) in limits().items():
         found = values.get(name, [])
         if not found:
-            lines.append(f"| {name} | {bound} {unit} | none | | | not measured (see signoff/pending) |")
+            lines.append(f"| {name} | {bound} {unit} | none | | | no figure in the run's table, missed (see signoff/pending) |")
             continue
         if "samples" in spec and "statistic" not in spec:
             numbers = [float(value) for _, value, _ in found]

@@ -43,30 +43,31 @@ in signoff/pending with its reason.
 | startup_yield | >= 0.95  | 1 | ss_cold, mean of 40 samples | extracted | met |
 | offset_sigma | <= 8 mV | 6.02 | tt, sigma of 40 samples | extracted | met |
 | supply_rejection | <= 3.2 mV | 0.411 | tt | extracted | met |
-| thd | <= 2 % | none | | | not measured (see signoff/pending) |
+| thd | <= 2 % | none | | | no figure in the run's table, missed (see signoff/pending) |
 | low_supply_follower | <= 25 mV | 19.3 | tt vdd=0.4 | extracted | met, stretch |
-| open_loop_gain | >= 40 dB | none | | | not measured (see signoff/pending) |
+| open_loop_gain | >= 40 dB | none | | | no figure in the run's table, missed (see signoff/pending) |
 | follows_typical | <= 25 mV | 5.16 | tt | extracted | met |
 | follows | <= 25 mV | 5.16, 1.28, 21.9, 3.98 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | stability | <= 20 % | 7.1, 15, 6.12, 2.42 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | startup | >= 1  | 1, 1, 1, 1 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | lut_logic | <= 0  | 0, 0, 0, 0 | tt, ss_cold, ff_hot, sf_hot | schematic | met |
-| model_agreement | <= 25 % | none | | | not measured (see signoff/pending) |
-| lut_view_bench | <= 0  | none | | | not measured (see signoff/pending) |
-| lut_view_reset | <= 0  | none | | | not measured (see signoff/pending) |
-| lut_flow_slack | >= 0 ns | none | | | not measured (see signoff/pending) |
-| lut_flow_violations | <= 0  | none | | | not measured (see signoff/pending) |
+| model_agreement | <= 25 % | none | | | no figure in the run's table, missed (see signoff/pending) |
+| lut_view_bench | <= 0  | none | | | no figure in the run's table, missed (see signoff/pending) |
+| lut_view_reset | <= 0  | none | | | no figure in the run's table, missed (see signoff/pending) |
+| lut_flow_slack | >= 0 ns | none | | | no figure in the run's table, missed (see signoff/pending) |
+| lut_flow_violations | <= 0  | none | | | no figure in the run's table, missed (see signoff/pending) |
 | follow_ripple | <= 5 mV | 0.576, 0.153, 0.952, 0.281 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | follows_hot_low_supply | <= 25 mV | 56.9 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
-| pulse_growth | <= 1.1  | none | | | not measured (see signoff/pending) |
-| pulse_charge | <= 3 % | none | | | not measured (see signoff/pending) |
-| pulse_match | <= 10 % | none | | | not measured (see signoff/pending) |
+| pulse_growth | <= 1.1  | none | | | no figure in the run's table, missed (see signoff/pending) |
+| pulse_charge | <= 3 % | none | | | no figure in the run's table, missed (see signoff/pending) |
+| pulse_match | <= 10 % | none | | | no figure in the run's table, missed (see signoff/pending) |
 | startup_hot_low_supply_yield | >= 0.95  | 0.2 | ff_hot vdd=0.45, mean of 40 samples | extracted | missed (see signoff/pending) |
 | follower_bandwidth_mismatch | >= 5 kHz | 0.665 to 165, 6 of 20 outside | ss_cold, 20 samples | extracted | missed (see signoff/pending) |
 | stability_mismatch | <= 20 % | 10.7 to 133, 18 of 20 outside | ss_cold, 20 samples | extracted | missed (see signoff/pending) |
-| slew_rise_mismatch | >= 2 V/ms | none | | | not measured (see signoff/pending) |
-| slew_fall_mismatch | >= 2 V/ms | none | | | not measured (see signoff/pending) |
+| slew_rise_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
+| slew_fall_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
+| stability_phases | <= 20 % | 1.45, 111, 6.17, 0.782 | tt, ss_cold, ff_hot, sf_hot | extracted | missed (see signoff/pending) |
 <!-- results end -->
 
 ## Using it
@@ -85,7 +86,7 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
 CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with an empty HOME,
-.ci/run took 11 min 53 s on 8 cores; the table above comes from that run.
+.ci/run took 12 min 17 s on 8 cores; the table above comes from that run.
 
 ## Documents
 

@@ -56,8 +56,8 @@ overshoot at mid-supply + 50 mV at ss_cold (4.0 % now, 21.4 % with the pull-down
 
 ## CI time
 
-With the drawn core, .ci/run on a clean clone with an empty HOME took 11 min 53 s on 8 cores
-(make test in the work tree: 11 min 8 s wall, about 80 min of CPU), against an aim of 30 minutes.
+With the drawn core, .ci/run on a clean clone with an empty HOME took 12 min 17 s on 8 cores
+(clean clone of ec18a42), against an aim of 30 minutes.
 The 40-sample offset and start-up rows and the 20-sample step and slew rows are the largest part.
 
 ## Drawn core
