@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, column, crossings, mean_between, plateaus, whole_cycles
+from waveform import MeasureError, column, crossings, mean_between, plateaus, whole_cycles
 
 
 def held_levels(data, average, drift):

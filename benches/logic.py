@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, column
+from waveform import MeasureError, column
 
 # a logic level counts only beyond these shares of vdd
 LOW, HIGH = 0.2, 0.8

@@ -1,76 +1,18 @@
-"""Bench measurements on the waveforms that the decks write."""
+"""Bench measurements on the waveforms that the decks write; the post script of every bench.
 
-import importlib
+    python3 benches/measure.py BENCH [DATA]
+"""
+
 import math
 import os
 import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    """The waveform does not hold what the figure needs."""
-
-
-def read_data(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        names = handle.readline().split()
-        if not names or names[0] != "time":
-            raise MeasureError(f"{path} has no header line starting with time")
-        try:
-            rows = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path} has an unreadable row: {error}") from error
-    if rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise MeasureError(f"{path} has {rows.shape[1] if rows.size else 0} columns for {len(names)} names")
-    if np.any(np.diff(rows[:, 0]) < 0) or not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path} has a time axis that goes back, or a value that is not finite")
-    return {name: rows[:, index] for index, name in enumerate(names)}
-
-
-def column(data, name):
-    """One named column of the waveform data."""
-    if name not in data:
-        raise MeasureError(f"no column {name} in the waveform data")
-    return data[name]
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which wave crosses level in the given direction, interpolated."""
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1, w0, w1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
-
-
-def mean_between(time, wave, start, stop):
-    """Time average of wave from start to stop, by the trapezoid rule on the simulator's points."""
-    if not stop > start or start < time[0] or stop > time[-1]:
-        raise MeasureError(f"no waveform from {start:.4g} s to {stop:.4g} s")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, wave)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
-
-
-def plateaus(time, wave, min_length, tolerance=1e-4):
-    """(start, stop, level) of each stretch where wave stays within tolerance for min_length."""
-    found, begin = [], 0
-    for index in range(1, len(time) + 1):
-        if index == len(time) or abs(wave[index] - wave[begin]) > tolerance:
-            if time[index - 1] - time[begin] >= min_length:
-                found.append((float(time[begin]), float(time[index - 1]), float(wave[begin])))
-            begin = index
-    return found
-
-
-def whole_cycles(edges, start, stop, count):
-    """The last count whole cycles between start and stop, as (first edge, last edge)."""
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < count + 1:
-        raise MeasureError(f"{len(inside)} limit-cycle edges from {start:.4g} s to {stop:.4g} s, {count + 1} needed")
-    return float(inside[-count - 1]), float(inside[-1])
+import edges
+import logic
+import pulses
+from waveform import MeasureError, column, crossings, mean_between, plateaus, read_data, whole_cycles
 
 
 def follow(data, average=20, ripple=10):
@@ -181,29 +123,16 @@ def psr(data, average=20, drift=0.5e-3):
     return {"dvout_mv": 1e3 * abs(move), "psrr_db": 20 * math.log10((high - low) / max(abs(move), 1e-9))}
 
 
-BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr}
-
-# benches measured in their own modules
-MODULES = {"step": "edges", "step_phases": "edges", "slew": "edges", "pulse": "pulses", "lut": "logic"}
-
-
-def bench_function(name):
-    """The function that measures a bench, from this file or its own module."""
-    if name in BENCHES:
-        return BENCHES[name]
-    if name in MODULES:
-        # Share this module with the bench modules, which import it by name, so that their
-        # MeasureError is the one that main catches.
-        sys.modules.setdefault("measure", sys.modules[__name__])
-        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-        return getattr(importlib.import_module(MODULES[name]), name)
-    return None
+# every bench's measurement, by the bench's name
+BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr,
+           "step": edges.step, "step_phases": edges.step_phases, "slew": edges.slew,
+           "pulse": pulses.pulse, "lut": logic.lut}
 
 
 def main(argv):
-    measure = bench_function(argv[1]) if len(argv) in (2, 3) else None
+    measure = BENCHES.get(argv[1]) if len(argv) in (2, 3) else None
     if measure is None:
-        print(f"usage: measure.py {'|'.join(list(BENCHES) + list(MODULES))} [DATA]", file=sys.stderr)
+        print(f"usage: measure.py {'|'.join(BENCHES)} [DATA]", file=sys.stderr)
         return 2
     name = argv[1]
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2] if len(argv) == 3 else f"{name}.data")

@@ -4,7 +4,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from measure import MeasureError, column, crossings, mean_between, plateaus
+from waveform import MeasureError, column, crossings, mean_between, plateaus
 
 # input levels that the figures read, in mV of differential input
 GROWTH_MV = 2
