@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
 
-.PHONY: sim pytest test results plots layout clean
+.PHONY: sim pytest test results datasheet layout clean
 
 # run the follower at typical and print its figures
 sim:
@@ -27,9 +27,11 @@ test: layout pytest
 results:
 	$(PYTHON) doc/results_table.py
 
-# draw the datasheet plots from the last sign-off run
-plots:
+# redraw the datasheet's plots and its table of figures from the last whole run (make test)
+datasheet: layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) layout/plot_layout.py build/layout/digota.gds doc/layout.png
+	$(PYTHON) doc/datasheet_table.py
 
 # draw the core's layout from cells/*.spice
 layout:

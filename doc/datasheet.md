@@ -1,20 +1,95 @@
-# DIGOTA datasheet
+# DIGOTA: nanowatt digital-based OTA for SKY130
 
-The DIGOTA is a nanowatt digital-based OTA for SKY130 (sky130A, nfet_01v8_lvt and
-pfet_01v8_lvt only). Used as a unity follower it buffers slow vibration and strain signals into
-10 pF from a 0.45 to 0.55 V supply, 0 to 70 C. It has no bias, reference or resistor inside: it
-self-oscillates, and the difference in timing between two floating-inverter stages, held on
-shared floating rails, is turned into charge on the output.
+The DIGOTA is an operational transconductance amplifier of some 170 nA for SKY130 (sky130A,
+nfet_01v8_lvt and pfet_01v8_lvt only), made of logic-like transistor stages. Used as a unity
+follower it buffers slow vibration and strain signals into 10 pF from a 0.45 to 0.55 V supply,
+0 to 70 C: the always-on front end of a harvester-powered condition-monitoring node, ahead of a
+sampling ADC or a wake-up comparator. It has no bias, reference or resistor inside: it
+self-oscillates, and the difference in timing between two floating-inverter stages on shared
+floating rails is turned into charge on the output.
 
-## Ports
+Every figure here names its source (extracted: the netlist extracted from the drawn core;
+schematic; model) and its run. Unless said otherwise the run is the whole sign-off, `make test`,
+on a clean clone of ec18a42 with an empty HOME (the run README's table comes from); the circuit
+has not changed since.
 
-| port | direction | description |
+## Key figures (extracted, whole run)
+
+| figure | value | condition |
 |---|---|---|
-| inp | input | non-inverting input (gate of the P stage's input pfet) |
-| inm | input | inverting input; tie to out for a follower |
-| out | output | tristate push-pull output, loaded by up to 10 pF |
-| vdd | supply | 0.45 to 0.55 V; also the n-wells |
-| vss | ground | also the substrate |
+| unity-follower bandwidth | 7.86 kHz | ss, 0 C, 0.45 V, 10 mV step at mid-supply |
+| slew rate, rising / falling | 2.25 / 2.18 V/ms | ss, 0 C, 0.45 V, 200 mV step |
+| supply current | 172 nA | tt, 27 C, 0.5 V, input at mid-supply |
+| offset, sigma over 40 samples | 6.02 mV | tt (untrimmed) |
+| follower error, worst level | 5.2 / 1.3 / 21.9 / 4.0 mV | tt / ss_cold / ff_hot / sf, 70 C, 0.45 V |
+| supply step 0.5 to 0.55 V, output move | 0.41 mV | tt |
+| start-up yield | 40 of 40 | ss, 0 C, 0.45 V, mismatch samples |
+| limit cycle | 961 kHz / 4.9 MHz | tt / ff_hot |
+| core area | 1441 um2 (55.1 x 26.2 um) | `make layout` |
+
+## Pins
+
+| pin | direction | range | description |
+|---|---|---|---|
+| inp | input | vss to vdd; follows within the limits above from mid-supply - 50 mV to mid-supply + 100 mV (see Input range) | non-inverting input: the gates of the P stage's input pfets, 12 um x 0.5 um |
+| inm | input | as inp | inverting input; tie to out for a follower |
+| out | output | 10 pF load (see Load range) | tristate push-pull output, driven only in the rising phase |
+| vdd | supply | 0.45 to 0.55 V | also the n-wells |
+| vss | ground | 0 V | also the substrate |
+
+## Operating conditions
+
+| condition | min | typ | max |
+|---|---|---|---|
+| supply vdd | 0.45 V | 0.5 V | 0.55 V |
+| temperature | 0 C | 27 C | 70 C |
+| load capacitance | | 10 pF | see Load range |
+| process | ss, tt, ff; sf at 70 C | | fs and sf at 0 C do not hold (Limits of use) |
+
+## Figures
+
+The table is written by `python3 doc/datasheet_table.py` from the whole run's
+build/signoff/digota/spec/values.csv: every row of the specification and of the project, its
+least, typical (tt) and largest value over the corners it runs at (for mismatch rows: over the
+samples, typical = mean). Source "extracted" is the drawn core's extracted netlist; the lut
+bench runs the look-up's schematic.
+
+<!-- figures begin -->
+| row | condition | min | typ | max | unit | limit | source | status |
+|---|---|---|---|---|---|---|---|---|
+| follower_bandwidth | unity follower into 10 pF: 0.35 over the 10-90% rise (of the settled levels) of a 10 mV step at mid-supply (ss_cold) | 7.86 |  | 7.86 | kHz | >= 5 | extracted | met |
+| slew_rise | unity follower into 10 pF, 20-80% slope of the raw output on the rising edge of a 200 mV step centred on mid-supply (ss_cold) | 2.25 |  | 2.25 | V/ms | >= 2 | extracted | met |
+| slew_fall | unity follower into 10 pF, 20-80% slope of the raw output on the falling edge of a 200 mV step centred on mid-supply (ss_cold) | 2.18 |  | 2.18 | V/ms | >= 2 | extracted | met |
+| supply_current | mean supply current over whole limit cycles, follower settled at mid-supply, 10 pF (tt) | 172 | 172 | 172 | nA | <= 200 | extracted | met |
+| startup_yield | share of mismatch samples whose limit cycle starts from a supply ramp and whose follower then holds a mid-supply input within 25 mV (38 of 40) (ss_cold, mean of 40 samples) | 1 |  | 1 |  | >= 0.95 | extracted | met |
+| offset_sigma | standard deviation of the untrimmed follower offset at mid-supply (tt, sigma of 40 samples) | 6.02 | 6.02 | 6.02 | mV | <= 8 | extracted | met |
+| supply_rejection | move of the settled follower output for a supply step from 0.45 to 0.55 V, input fixed at 0.25 V (30 dB) (tt) | 0.411 | 0.411 | 0.411 | mV | <= 3.2 | extracted | met |
+| thd | follower THD at 100 mVpp, 100 Hz around mid-supply, 10 pF | | | | % | <= 2 | | no figure in the run |
+| low_supply_follower | the follower works at 0.4 V: worst settled error over its three input levels (tt vdd=0.4) | 19.3 | 19.3 | 19.3 | mV | <= 25 (stretch) | extracted | met |
+| open_loop_gain | open-loop DC gain | | | | dB | >= 40 (stretch) | | no figure in the run |
+| follows_typical | unity follower into 10 pF after a supply ramp: worst \|mean(out) - in\| over whole limit cycles at mid-supply and mid-supply +-50 mV (tt) | 5.16 | 5.16 | 5.16 | mV | <= 25 | extracted | met |
+| follows | the same follower at every corner (tt, ss_cold, ff_hot, sf_hot) | 1.28 | 5.16 | 21.9 | mV | <= 25 | extracted | met |
+| stability | worst overshoot of 10 mV follower steps, up and down, at mid-supply and mid-supply +-50 mV, read on the raw output (tt, ss_cold, ff_hot, sf_hot) | 2.42 | 7.1 | 15 | % | <= 20 | extracted | met |
+| startup | from a supply ramp the limit cycle starts and keeps running, and the follower holds mid-supply within 25 mV (tt, ss_cold, ff_hot, sf_hot) | 1 | 1 | 1 |  | >= 1 | extracted | met |
+| lut_logic | the transistor-level look-up logic, driven through every input state and transition with real edges and loaded by its drivers: wrong outputs (tt, ss_cold, ff_hot, sf_hot) | 0 | 0 | 0 |  | <= 0 | schematic | met |
+| model_agreement | \|model follower bandwidth - transistor follower bandwidth\| / transistor bandwidth | | | | % | <= 25 | | no figure in the run |
+| lut_view_bench | wrong outputs of the SystemVerilog look-up logic against its self-checking bench, every input state and transition | | | |  | <= 0 | | no figure in the run |
+| lut_view_reset | outputs still unknown once the look-up logic's inputs have agreed from an unknown power-up state (its reset) | | | |  | <= 0 | | no figure in the run |
+| lut_flow_slack | worst setup and hold slack of the look-up logic's view through the kit's stock OpenROAD flow, slow and fast corners, 5% derate | | | | ns | >= 0 | | no figure in the run |
+| lut_flow_violations | routing DRC violations of the look-up logic's view after the kit's stock OpenROAD flow | | | |  | <= 0 | | no figure in the run |
+| follow_ripple | raw peak-to-peak output over the last 10 limit cycles of each follower level (tt, ss_cold, ff_hot, sf_hot) | 0.153 | 0.576 | 0.952 | mV | <= 5 | extracted | met |
+| follows_hot_low_supply | the follower at ff, 70 C, 0.45 V: worst settled error over its three input levels (ff_hot vdd=0.45) | 56.9 |  | 56.9 | mV | <= 25 | extracted | missed |
+| startup_hot_low_supply | start-up from a supply ramp at ff, 70 C, 0.45 V, nominal devices (ff_hot vdd=0.45) | 0 |  | 0 |  | >= 1 | extracted | missed |
+| pulse_growth | open loop, 2 mV held at mid-supply: pulse width in the 20th phase over that in the 2nd | | | |  | <= 1.1 | | no figure in the run |
+| pulse_charge | open loop, out held at mid-supply: shortest pulse, as a share of t_x, from which every pulse delivers within 10 % of I_drv dt, up and down | | | | % | <= 3 | | no figure in the run |
+| pulse_match | open loop, out held at mid-supply: \|Q_up - Q_down\| over their mean at +-5 mV | | | | % | <= 10 | | no figure in the run |
+| startup_hot_low_supply_yield | start-up from a supply ramp over 40 mismatch samples at ff, 70 C, 0.45 V (ff_hot vdd=0.45, mean of 40 samples) | 0.2 |  | 0.2 |  | >= 0.95 | extracted | missed |
+| follower_bandwidth_mismatch | follower_bandwidth over 20 mismatch samples at ss, 0 C, 0.45 V, every sample (ss_cold, 20 samples; typ = mean) | 0.665 | 23.7 | 165 | kHz | >= 5 | extracted | missed |
+| stability_mismatch | stability over 20 mismatch samples at ss, 0 C, 0.45 V, every sample (ss_cold, 20 samples; typ = mean) | 10.7 | 75.8 | 133 | % | <= 20 | extracted | missed |
+| slew_rise_mismatch | slew_rise over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
+| slew_fall_mismatch | slew_fall over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
+| stability_phases | stability's 10 mV steps at mid-supply + 50 mV, four up and four down, each 0.3 of a limit cycle later than the one before (tt, ss_cold, ff_hot, sf_hot) | 0.782 | 1.45 | 111 | % | <= 20 | extracted | missed |
+<!-- figures end -->
 
 ## Operation
 
@@ -58,12 +133,12 @@ chapter 4. The changes and their reasons are listed below.
 | The rail devices are long and weak, and act as the tail current of the input pair rather than as switches. | The ramp rate then follows the tail, not the input's common mode (design review R2). |
 | The falling phase is a reset at full gate drive and carries no signal; only the rising phase modulates the output. | In SKY130 at 0.45 V and 0 C the lvt nfet at a gate drive of vdd/2 is some 100 times weaker than the lvt pfet, and its own capacitance fixes its ramp time: the first cut's falling phase took 107 us at mid-supply and stopped the limit cycle at mid-supply + 50 mV (doc/budget.md). |
 | The output stacks are enabled only in the rising phase. | Reset-phase crossings differ by mismatch alone and would add an input-independent charge. |
-| Each output stack has two devices: the M-side restore output gates one directly, and a NAND or NOR of p with the phase gates the current-setting device. | With three devices in series, the stacked pfets were starved at 0.45 V (6 to 12 nA at ss, 0 C); the decode gate sits on P's path only, which the first circuit's inverter did too (design review R3, V4). |
+| Each output stack has two devices: the M-side restore output gates one directly, and a NAND or NOR of p with the phase gates the current-setting device. | With three devices in series, the stacked pfets were starved at 0.45 V (6 to 12 nA at ss, 0 C). The decode gate sits on P's path only, so down pulses start about 1 us late at ss, 0 C; that dead band is what holds the loop there while the slew reaches 2 V/ms (design review R3, V4, V9). |
 | The pull-up's gated switch is L = 0.5 rather than L = 0.35. | The idle stack leaks 12 nA/um into out at ff, 70 C against 65 nA/um (design review V8). |
 | The input pfets are four 3/0.5 fingers a side, written as drawn. | L = 0.5 keeps the stage outputs below the floating rail at the restore trip at ff, 70 C with the drawn wiring; fingers drawn and simulated alike keep the same model bin. |
 | Every gate is drawn with lvt devices, pfets at L >= 0.35 um. | The specification's device set for SKY130. |
 
-## Operating range
+## Limits of use
 
 The tail-current regime needs room for both the input pfet and the rail pfet between the input
 and vdd, and the stage outputs must be able to rise above the restore trip while both stages
@@ -78,27 +153,20 @@ up to 57 mV high (open). The process skew sf holds at 70 C, 0.45 V but rings at 
 does not hold (doc/corners.md). The README's table and signoff/pending give the
 figures and the open items.
 
-## Figures
-
-The README's table of results is the datasheet's table; it comes from the sign-off run named
-there and marks each figure schematic or extracted. Every bench that simulates the whole OTA
-runs the netlist extracted from the drawn core; the lut bench runs the look-up's schematic. No
-model has been built, so there is no THD, open-loop gain or noise figure yet. Noise, once the
-model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
-ngspice has no periodic noise analysis and its devices are silent in transient.
-
 ## Plots
 
-The plots are drawn by `make plots` (doc/plots.py). The ones below come from the whole run of the
-first circuit, on its schematic. They have not been redrawn for the present circuit and its drawn
-core.
+Drawn by `make datasheet` (doc/plots.py for the waveforms and the offset histogram, from the
+whole run's build/signoff/digota/spec; layout/plot_layout.py for the layout), all on the
+extracted core.
 
 | plot | content |
 |---|---|
 | doc/step_tt.png | 10 mV steps at mid-supply and mid-supply +-50 mV, tt |
 | doc/step_ss_cold.png | the same steps at ss, 0 C, 0.45 V |
-| doc/step_ss_cold_zoom.png | the case that sets the pull-down size: the down-step at mid-supply + 50 mV, ss, 0 C (0.4 % overshoot; 21 % with the pull-down 20 % wider) |
+| doc/step_phases_ss_cold.png | 10 mV steps at mid-supply + 50 mV at eight phases of the limit cycle, ss, 0 C: from 1.1 % to 111 % overshoot |
 | doc/slew_ss_cold.png | 200 mV steps up and down at ss, 0 C, 0.45 V |
+| doc/offset_tt.png | follower offset over the 40 mismatch samples at tt (sigma 6.02 mV) |
+| doc/layout.png | the drawn core |
 
 ## Layout
 
@@ -107,8 +175,8 @@ or connection in a cell reaches the GDS; doc/layout.png shows it. The nfets sit 
 over a substrate tap to vss, the pfets in the upper row in one n-well over a tap to vdd. Each
 terminal goes up on met1 to a met2 track of its net in the channel above its row; a net used in
 both rows joins its tracks with a met3 column. The input pfets form one common-centroid island
-of two-finger units (D A B B A D, 4 um fingers) with a dummy at each end tied to vsp; the P-side
-and M-side copies of fi_stage, restore_inv and rail_sense are mirrored about the pair's axis,
+of two-finger units (D A B B A D, 3 um fingers) with a dummy at each end tied to vsp; the P-side
+and M-side copies of fi_stage and restore_inv are mirrored about the pair's axis,
 their nets on neighbouring track levels; the output driver is at the left edge, the look-up and
 rail driver at the right. The core is 55.1 um by 26.2 um (1441 um2) and passes KLayout's and Magic's DRC and LVS
 (signoff/digota_core.toml). As a follower, extracted, it holds its input within 6.6 mV at tt,
