@@ -17,9 +17,9 @@ set wr_vecnames
 if period > 0
   let t_stop = 10e-6 + 200 * period
   let t_step = period / 200
-  save v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
+  save v(src) v(out) v(xdut.rail_b) v(ref) i(vdd) i(vin)
   tran $&t_step $&t_stop uic
-  wrdata held.data v(src) v(out) v(xdut.rail_b) v(ref) i(vdd)
+  wrdata held.data v(src) v(out) v(xdut.rail_b) v(ref) i(vdd) i(vin)
 end
 .endc
 .end

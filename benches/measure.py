@@ -80,10 +80,16 @@ def offset(data):
 
 
 def idd(data):
-    """Supply current over whole limit cycles at mid-supply."""
+    """Supply current and input current over whole limit cycles at mid-supply.
+
+    The input current is the mean into the P input through the source vin: positive flows into
+    the pin. Its kick-back each cycle averages out over whole cycles; what is left is leakage.
+    """
     levels = settled(data)
-    supply = -mean_between(column(data, "time"), column(data, "i(vdd)"), levels["first"], levels["last"])
-    return {"idd_na": 1e9 * supply, "f_lc_khz": 1e-3 * levels["f_lc"]}
+    time = column(data, "time")
+    supply = -mean_between(time, column(data, "i(vdd)"), levels["first"], levels["last"])
+    into_pin = -mean_between(time, column(data, "i(vin)"), levels["first"], levels["last"])
+    return {"idd_na": 1e9 * supply, "f_lc_khz": 1e-3 * levels["f_lc"], "iin_pa": 1e12 * into_pin}
 
 
 def startup(data, window=30, needed=20, limit=0.025):

@@ -24,11 +24,13 @@ def waves(stop, frequency=100e3, step=2e-8):
     return {"time": time, "v(xdut.rail_b)": square(time, frequency), "v(ref)": np.full_like(time, VDD / 2)}
 
 
-def held(out_offset, current=100e-9, frequency=100e3):
+def held(out_offset, current=100e-9, frequency=100e3, into_pin=2e-12):
     data = waves(1e-3, frequency)
     data["v(src)"] = np.full_like(data["time"], VDD / 2)
     data["v(out)"] = VDD / 2 + out_offset + 5e-3 * (data["v(xdut.rail_b)"] > 0)
     data["i(vdd)"] = np.full_like(data["time"], -current)
+    # kick-back of 1 nA each way in every cycle on top of the mean into the pin
+    data["i(vin)"] = -into_pin + 1e-9 * np.where(data["v(xdut.rail_b)"] > 0, 1.0, -1.0)
     return data
 
 
@@ -180,11 +182,18 @@ def test_cli_reads_a_named_data_file(tmp_path):
     assert run_cli("offset", tmp_path).returncode == 1
 
 
-def test_missing_current_fails():
+@pytest.mark.parametrize("name", ["i(vdd)", "i(vin)"])
+def test_missing_current_fails(name):
     data = held(0.0)
-    del data["i(vdd)"]
+    del data[name]
     with pytest.raises(measure.MeasureError):
         measure.idd(data)
+
+
+@pytest.mark.parametrize("into_pin", [3e-12, -3e-12])
+def test_input_current_sign_and_size(into_pin):
+    figures = measure.idd(held(0.0, into_pin=into_pin))
+    assert figures["iin_pa"] == pytest.approx(1e12 * into_pin, abs=0.5)
 
 
 def run_cli(bench, folder, *names):
