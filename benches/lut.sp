@@ -5,28 +5,16 @@
 .include cells/restore_inv.spice
 .include cells/out_driver.spice
 .param tramp=10u hold=20u
-.csparam t_stop={tramp+19*hold}
+.csparam t_stop={tramp+nstates*hold}
 
 * supply ramp and mid-supply
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vmid mid_src 0 pwl(0 0 {tramp} {vdd/2})
 rmid mid_src mid 10k
 
-* inputs through 10 kOhm with 1 us edges, as the restore stages drive them
-* The states (sp sm) are 00 01 00 10 00 11 01 11 10 11 00 01 11 10 00 10 11 01 00, one a hold:
-* every single-input change from set and from reset, and 00 to 11 and back directly.
-vsp src_p 0 pwl(0 0
-+ {tramp+3*hold} 0 {tramp+3*hold+1u} {vdd} {tramp+4*hold} {vdd} {tramp+4*hold+1u} 0
-+ {tramp+5*hold} 0 {tramp+5*hold+1u} {vdd} {tramp+6*hold} {vdd} {tramp+6*hold+1u} 0
-+ {tramp+7*hold} 0 {tramp+7*hold+1u} {vdd} {tramp+10*hold} {vdd} {tramp+10*hold+1u} 0
-+ {tramp+12*hold} 0 {tramp+12*hold+1u} {vdd} {tramp+14*hold} {vdd} {tramp+14*hold+1u} 0
-+ {tramp+15*hold} 0 {tramp+15*hold+1u} {vdd} {tramp+17*hold} {vdd} {tramp+17*hold+1u} 0)
-vsm src_m 0 pwl(0 0
-+ {tramp+1*hold} 0 {tramp+1*hold+1u} {vdd} {tramp+2*hold} {vdd} {tramp+2*hold+1u} 0
-+ {tramp+5*hold} 0 {tramp+5*hold+1u} {vdd} {tramp+8*hold} {vdd} {tramp+8*hold+1u} 0
-+ {tramp+9*hold} 0 {tramp+9*hold+1u} {vdd} {tramp+10*hold} {vdd} {tramp+10*hold+1u} 0
-+ {tramp+11*hold} 0 {tramp+11*hold+1u} {vdd} {tramp+13*hold} {vdd} {tramp+13*hold+1u} 0
-+ {tramp+16*hold} 0 {tramp+16*hold+1u} {vdd} {tramp+18*hold} {vdd} {tramp+18*hold+1u} 0)
+* inputs through 10 kOhm with 1 us edges, as the restore stages drive them: the states (sp sm)
+* of tests/cases/lut_vectors.txt, one a hold, which the SystemVerilog bench reads too
+.include benches/lib/lut_sources.inc
 rsp src_p sp 10k
 rsm src_m sm 10k
 
