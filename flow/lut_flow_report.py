@@ -1,0 +1,98 @@
+"""Figures of the look-up logic's run through the stock flow (flow/lut_flow.sh).
+
+    python3 flow/lut_flow_report.py RUN_FOLDER
+
+slack_ns: the worst of the setup and hold slacks at the slow and fast corners, each from its own
+openroad run on the routed design (slack_slow.log, slack_fast.log). violations: the routing DRC
+count of the detailed router's last iteration (5_2_route.log), which must agree with the
+violations listed in its report (5_route_drc.rpt). A missing file, a corner without both
+slacks, a slack that is not a finite number, an unconstrained endpoint or a router log without
+its count fails.
+"""
+
+import math
+import os
+import re
+import sys
+
+CORNERS = ("slow", "fast")
+PLATFORM_RUN = os.path.join("sky130hd", "cm_lut", "base")
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
+
+
+class ReportError(Exception):
+    pass
+
+
+def read(path):
+    try:
+        with open(path) as source:
+            return source.read()
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from error
+
+
+def corner_slacks(text, corner):
+    """(setup, hold) in ns from one corner's openroad log."""
+    if f"corner {corner}" not in text.splitlines():
+        raise ReportError(f"the {corner} log is not of the {corner} corner")
+    if re.search(r"unconstrained endpoint|unclocked|combinational loop", text, re.IGNORECASE):
+        raise ReportError(f"the {corner} corner has unconstrained endpoints, an unclocked latch or a loop")
+    found = {}
+    for line in text.splitlines():
+        match = SLACK.match(line.strip())
+        if match:
+            if match.group(1) in found:
+                raise ReportError(f"{corner}: worst slack {match.group(1)} printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ReportError(f"{corner}: slack {match.group(2)!r} is not a number") from None
+            if not math.isfinite(value) or abs(value) > 1e6:
+                raise ReportError(f"{corner}: slack {match.group(2)} means no constrained path")
+            found[match.group(1)] = value
+    if set(found) != {"max", "min"}:
+        raise ReportError(f"{corner}: the log lacks the worst setup or hold slack")
+    return found["max"], found["min"]
+
+
+def route_violations(log_text, drc_text):
+    """Routing DRC count: the router's last count, checked against its report's entries."""
+    counts = ROUTE_COUNT.findall(log_text)
+    if not counts:
+        raise ReportError("the router's log has no violation count")
+    count = int(counts[-1])
+    listed = sum(1 for line in drc_text.splitlines() if DRC_ENTRY.match(line))
+    if listed != count:
+        raise ReportError(f"the router counts {count} violations, its report lists {listed}")
+    return count
+
+
+def figures(run):
+    slacks = []
+    for corner in CORNERS:
+        setup, hold = corner_slacks(read(os.path.join(run, f"slack_{corner}.log")), corner)
+        slacks += [setup, hold]
+    log = read(os.path.join(run, "logs", PLATFORM_RUN, "5_2_route.log"))
+    drc = read(os.path.join(run, "reports", PLATFORM_RUN, "5_route_drc.rpt"))
+    return {"slack_ns": min(slacks), "violations": route_violations(log, drc)}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        result = figures(argv[1])
+    except ReportError as error:
+        print(f"lut_flow: {error}", file=sys.stderr)
+        return 1
+    print(f"slack_ns = {result['slack_ns']:.4f}")
+    print(f"violations = {result['violations']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
