@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
 
-.PHONY: sim pytest test results plots layout clean
+.PHONY: sim pytest test results plots layout lut-flow clean
 
 # run the follower at typical and print its figures
 sim:
@@ -34,6 +34,10 @@ plots:
 # draw the core's layout from cells/*.spice
 layout:
 	$(PYTHON) layout/digota_layout.py build/layout/digota.gds
+
+# the look-up logic's digital view through the stock OpenROAD flow, in build/flow/lut
+lut-flow:
+	sh flow/lut_flow.sh build/flow/lut
 
 clean:
 	rm -rf build
