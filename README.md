@@ -82,11 +82,15 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 |---|---|
 | `make sim` | runs the follower at the typical corner and prints err_mv, ripple_mv, f_lc_khz and idd_na |
 | `make test` | draws the layout, runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make lut-flow` | the look-up logic's digital view (rtl/cm_lut.sv) through the stock OpenROAD flow in build/flow/lut; prints slack_ns and violations |
 | `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
 CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with an empty HOME,
-.ci/run took 12 min 17 s on 8 cores; the table above comes from that run.
+.ci/run took 12 min 17 s on 8 cores; the table above comes from that run. The look-up logic's
+digital view adds two command benches, timed alone with `signoff sim`: lut_rtl 0.65 s and
+lut_flow 43 s on 2 cores (the stock OpenROAD flow, then one timing run a corner); the whole
+.ci/run has not been timed with them.
 
 ## Documents
 

@@ -217,3 +217,20 @@ the window then rings. The present driver meets the nominal rows because its dow
 about 1 us late: small errors see a lower gain than large ones. That dead band is what the
 pulse rows measure. A fix needs a wider linear range of the pair or a drive that grows only for
 long pulses; neither is built.
+
+## The stock flow's clock tree builder crashed on the look-up's digital view
+The first timing model of rtl/cm_lut.sv made the input ports sp and sm the clock (one clock on
+both ports, then one on each), so that the agreement gate lay in the clock path to the latch.
+The stock flow's clock tree step stopped with signal 11 while balancing that clock's latency
+(CTS-0033, after building a one-sink tree on each port), in both forms. Cause: a clock that
+reaches its only sink through a logic gate from two roots. Fix: flow/cm_lut.sdc defines the
+clock "agree" on the latch's gate pin, with the inputs moving at both of its edges; the flow
+then runs in about 40 s and the routed design has 0 routing violations and no negative slack at
+either corner (lut_flow bench, below). What that model leaves out: the agreement gate's delay,
+which shuts the latch later than the SDC says. The hold check it weakens guards a D that cannot
+move at that edge, since the majority holds its value when one input leaves agreement.
+The worst setup slack reads 0.0000 ns at both corners because the latch's D is a flow-through
+path: STA lends it time from the open gate (1.42 ns borrowed at the slow corner, of 4.51 ns
+allowed), and reports the borrowing endpoint at zero slack. Hold slack is 0.9693 ns (slow) and
+0.3216 ns (fast). These figures come from the flow's extracted parasitics of the routed design,
+run `sh flow/lut_flow.sh` (and `signoff sim signoff/digota.toml lut_flow --corner tt`).
