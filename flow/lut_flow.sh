@@ -1,7 +1,8 @@
 #!/bin/sh
 # The look-up logic's digital view (rtl/cm_lut.sv) through the kit's stock OpenROAD flow
 # (OpenROAD-flow-scripts in $FLOW_HOME, sky130hd, flow/config.mk), then its slack at each corner
-# (flow/lut_slack.tcl) and the figures slack_ns and violations (flow/lut_flow_report.py).
+# (flow/lut_slack.tcl), the routed netlist in the view's own Icarus bench with the kit's cell
+# models, and the figures (flow/lut_flow_report.py).
 #   sh flow/lut_flow.sh [RUN_FOLDER]     default: $SIGNOFF_DIR, else build/flow/lut
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -38,5 +39,21 @@ for corner in slow fast; do
         exit 1
     }
 done
+
+# the routed netlist, with the kit's functional cell models at a unit delay, in the bench of the
+# view (tb/cm_lut_tb.sv) on the shared vectors
+models=${PDK_ROOT:?PDK_ROOT must name the process kits}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$run/routed_tb.vvp" \
+        "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" \
+        "$root/tb/cm_lut_tb.sv" > "$run/routed_compile.log" 2>&1; then
+    cat "$run/routed_compile.log" >&2
+    echo "lut_flow: the routed netlist does not compile in Icarus" >&2
+    exit 1
+fi
+if ! vvp -n "$run/routed_tb.vvp" "+vectors=$root/tests/cases/lut_vectors.txt" > "$run/routed_sim.log" 2>&1; then
+    cat "$run/routed_sim.log" >&2
+    echo "lut_flow: the routed netlist's simulation failed" >&2
+    exit 1
+fi
 
 python3 "$root/flow/lut_flow_report.py" "$run"

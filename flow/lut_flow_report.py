@@ -5,15 +5,19 @@
 slack_ns: the worst of the setup and hold slacks at the slow and fast corners, each from its own
 openroad run on the routed design (slack_slow.log, slack_fast.log). violations: the routing DRC
 count of the detailed router's last iteration (5_2_route.log), which must agree with the
-violations listed in its report (5_route_drc.rpt). A missing file, a corner without both
-slacks, a slack that is not a finite number, an unconstrained endpoint or a router log without
-its count fails.
+violations listed in its report (5_route_drc.rpt). routed_failures and routed_unknown_outputs:
+the view's Icarus bench on the routed netlist (routed_sim.log), read as benches/lut_rtl.py reads
+it. A missing file, a corner without both slacks, a slack that is not a finite number, an
+unconstrained endpoint, a router log without its count or a short bench log fails.
 """
 
 import math
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import lut_rtl  # noqa: E402
 
 CORNERS = ("slow", "fast")
 PLATFORM_RUN = os.path.join("sky130hd", "cm_lut", "base")
@@ -77,7 +81,12 @@ def figures(run):
         slacks += [setup, hold]
     log = read(os.path.join(run, "logs", PLATFORM_RUN, "5_2_route.log"))
     drc = read(os.path.join(run, "reports", PLATFORM_RUN, "5_route_drc.rpt"))
-    return {"slack_ns": min(slacks), "violations": route_violations(log, drc)}
+    try:
+        routed = lut_rtl.parse(read(os.path.join(run, "routed_sim.log")))
+    except lut_rtl.LogError as error:
+        raise ReportError(f"routed netlist: {error}") from error
+    return {"slack_ns": min(slacks), "violations": route_violations(log, drc),
+            "routed_failures": routed["failures"], "routed_unknown_outputs": routed["unknown_outputs"]}
 
 
 def main(argv):
@@ -91,6 +100,8 @@ def main(argv):
         return 1
     print(f"slack_ns = {result['slack_ns']:.4f}")
     print(f"violations = {result['violations']}")
+    print(f"routed_failures = {result['routed_failures']}")
+    print(f"routed_unknown_outputs = {result['routed_unknown_outputs']}")
     return 0
 
 

@@ -1,6 +1,8 @@
 """The look-up logic's shared vectors, and the parsers of its digital view's benches."""
 
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -104,7 +106,7 @@ ROUTE_LOG = "[INFO DRT-0199]   Number of violations = 5.\n[INFO DRT-0199]   Numb
 DRC_ENTRY = "violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
 
 
-def write_run(folder, slow=(0.25, 0.9), fast=(0.6, 0.3), count=0):
+def write_run(folder, slow=(0.25, 0.9), fast=(0.6, 0.3), count=0, routed=(0, 0)):
     run_dir = os.path.join(folder, "logs", lut_flow_report.PLATFORM_RUN)
     rpt_dir = os.path.join(folder, "reports", lut_flow_report.PLATFORM_RUN)
     os.makedirs(run_dir)
@@ -116,11 +118,28 @@ def write_run(folder, slow=(0.25, 0.9), fast=(0.6, 0.3), count=0):
         log.write(ROUTE_LOG.format(count))
     with open(os.path.join(rpt_dir, "5_route_drc.rpt"), "w") as rpt:
         rpt.write(DRC_ENTRY * count)
+    with open(os.path.join(folder, "routed_sim.log"), "w") as log:
+        log.write(rtl_log(*routed))
 
 
 def test_flow_figures(tmp_path):
     write_run(str(tmp_path))
-    assert lut_flow_report.figures(str(tmp_path)) == {"slack_ns": 0.25, "violations": 0}
+    assert lut_flow_report.figures(str(tmp_path)) == {
+        "slack_ns": 0.25, "violations": 0, "routed_failures": 0, "routed_unknown_outputs": 0}
+
+
+def test_flow_reads_the_routed_netlists_bench(tmp_path):
+    write_run(str(tmp_path), routed=(4, 1))
+    figures = lut_flow_report.figures(str(tmp_path))
+    assert (figures["routed_failures"], figures["routed_unknown_outputs"]) == (4, 1)
+
+
+def test_short_routed_bench_log_fails(tmp_path):
+    write_run(str(tmp_path))
+    with open(os.path.join(tmp_path, "routed_sim.log"), "w") as log:
+        log.write("vectors = 19\nfailures = 0\n")
+    with pytest.raises(lut_flow_report.ReportError, match="routed netlist"):
+        lut_flow_report.figures(str(tmp_path))
 
 
 @pytest.mark.parametrize("slow, fast, worst", [
@@ -166,7 +185,7 @@ def test_garbled_corner_log_fails(tmp_path, text):
         lut_flow_report.figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("missing", ["slack_fast.log",
+@pytest.mark.parametrize("missing", ["slack_fast.log", "routed_sim.log",
                                      os.path.join("logs", lut_flow_report.PLATFORM_RUN, "5_2_route.log"),
                                      os.path.join("reports", lut_flow_report.PLATFORM_RUN, "5_route_drc.rpt")])
 def test_missing_flow_file_fails(tmp_path, missing):
@@ -189,3 +208,44 @@ def test_report_main_prints_nothing_on_failure(tmp_path, capsys):
     os.remove(os.path.join(tmp_path, "slack_slow.log"))
     assert lut_flow_report.main(["lut_flow_report.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ---- the Icarus bench itself, on the view and on the view with its planted bug ----
+
+def copy_view(folder, patch=None):
+    for name in lut_rtl.SOURCES + [lut_rtl.VECTORS]:
+        os.makedirs(os.path.join(folder, os.path.dirname(name)), exist_ok=True)
+        shutil.copy(os.path.join(ROOT, name), os.path.join(folder, name))
+    if patch:
+        with open(os.path.join(ROOT, patch)) as text:
+            subprocess.run(["patch", "-p1", "--quiet"], stdin=text, cwd=folder, check=True)
+
+
+def run_view(tmp_path, monkeypatch, patch=None):
+    copy = tmp_path / "copy"
+    run = tmp_path / "run"
+    run.mkdir()
+    copy_view(str(copy), patch)
+    monkeypatch.setattr(lut_rtl, "ROOT", str(copy))
+    return lut_rtl.parse(lut_rtl.run(str(run)))
+
+
+def test_view_passes_its_bench(tmp_path, monkeypatch):
+    assert run_view(tmp_path, monkeypatch) == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_swapped_view_fails_its_bench(tmp_path, monkeypatch):
+    # every one of the 19 holds is wrong at both of its judged instants; rail_b still moves only
+    # while the inputs agree, and the start is known, so nothing else is counted
+    figures = run_view(tmp_path, monkeypatch, "tests/faults/lut_view_swapped.patch")
+    assert figures["failures"] == 2 * 19
+    assert figures["unknown_outputs"] == 0
+
+
+def test_missing_vector_file_fails_the_run(tmp_path, monkeypatch):
+    copy = tmp_path / "copy"
+    copy_view(str(copy))
+    os.remove(copy / lut_rtl.VECTORS)
+    monkeypatch.setattr(lut_rtl, "ROOT", str(copy))
+    with pytest.raises(lut_rtl.LogError, match="vvp exited"):
+        lut_rtl.run(str(tmp_path))
