@@ -20,6 +20,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import lut_rtl  # noqa: E402
 
 CORNERS = ("slow", "fast")
+DERATE = 0.05  # on-chip variation that sign-off expects on every cell and net, early and late
+DERATE_LINE = re.compile(r"^set_timing_derate -(early|late) ([0-9.]+)$")
 PLATFORM_RUN = os.path.join("sky130hd", "cm_lut", "base")
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
@@ -62,6 +64,19 @@ def corner_slacks(text, corner):
     return found["max"], found["min"]
 
 
+def check_derate(sdc_text):
+    """The routed design's SDC must derate every cell and net by 5 % or more, early and late."""
+    found = {}
+    for line in sdc_text.splitlines():
+        match = DERATE_LINE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if set(found) != {"early", "late"}:
+        raise ReportError("the routed design's SDC lacks an early or a late derate on cells and nets")
+    if found["early"] > 1 - DERATE + 1e-9 or found["late"] < 1 + DERATE - 1e-9:
+        raise ReportError(f"derate early {found['early']} and late {found['late']} is under 5 %")
+
+
 def route_violations(log_text, drc_text):
     """Routing DRC count: the router's last count, checked against its report's entries."""
     counts = ROUTE_COUNT.findall(log_text)
@@ -75,6 +90,7 @@ def route_violations(log_text, drc_text):
 
 
 def figures(run):
+    check_derate(read(os.path.join(run, "results", PLATFORM_RUN, "6_final.sdc")))
     slacks = []
     for corner in CORNERS:
         setup, hold = corner_slacks(read(os.path.join(run, f"slack_{corner}.log")), corner)

@@ -106,11 +106,19 @@ ROUTE_LOG = "[INFO DRT-0199]   Number of violations = 5.\n[INFO DRT-0199]   Numb
 DRC_ENTRY = "violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
 
 
+SDC = ("create_clock -name agree -period 10.0000 [get_pins {c$_DLATCH_P_/GATE}]\n"
+       "set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
+
+
 def write_run(folder, slow=(0.25, 0.9), fast=(0.6, 0.3), count=0, routed=(0, 0)):
     run_dir = os.path.join(folder, "logs", lut_flow_report.PLATFORM_RUN)
     rpt_dir = os.path.join(folder, "reports", lut_flow_report.PLATFORM_RUN)
+    res_dir = os.path.join(folder, "results", lut_flow_report.PLATFORM_RUN)
     os.makedirs(run_dir)
     os.makedirs(rpt_dir)
+    os.makedirs(res_dir)
+    with open(os.path.join(res_dir, "6_final.sdc"), "w") as sdc:
+        sdc.write(SDC)
     for corner, (setup, hold) in (("slow", slow), ("fast", fast)):
         with open(os.path.join(folder, f"slack_{corner}.log"), "w") as log:
             log.write(slack_log(corner, setup, hold))
@@ -185,7 +193,29 @@ def test_garbled_corner_log_fails(tmp_path, text):
         lut_flow_report.figures(str(tmp_path))
 
 
+@pytest.mark.parametrize("sdc", [
+    SDC.replace("set_timing_derate -late 1.0500\n", ""),               # no late derate
+    SDC.replace("-early 0.9500", "-early 0.9800"),                      # 2 % early
+    SDC.replace("-late 1.0500", "-late 1.0200"),                        # 2 % late
+    SDC.replace("-late 1.0500", "-late -cell_delay 1.0500"),            # cells only
+])
+def test_derate_under_five_percent_fails(tmp_path, sdc):
+    write_run(str(tmp_path))
+    with open(os.path.join(tmp_path, "results", lut_flow_report.PLATFORM_RUN, "6_final.sdc"), "w") as out:
+        out.write(sdc)
+    with pytest.raises(lut_flow_report.ReportError, match="derate"):
+        lut_flow_report.figures(str(tmp_path))
+
+
+def test_larger_derate_passes(tmp_path):
+    write_run(str(tmp_path))
+    with open(os.path.join(tmp_path, "results", lut_flow_report.PLATFORM_RUN, "6_final.sdc"), "w") as out:
+        out.write(SDC.replace("0.9500", "0.9000").replace("1.0500", "1.1000"))
+    assert lut_flow_report.figures(str(tmp_path))["slack_ns"] == 0.25
+
+
 @pytest.mark.parametrize("missing", ["slack_fast.log", "routed_sim.log",
+                                     os.path.join("results", lut_flow_report.PLATFORM_RUN, "6_final.sdc"),
                                      os.path.join("logs", lut_flow_report.PLATFORM_RUN, "5_2_route.log"),
                                      os.path.join("reports", lut_flow_report.PLATFORM_RUN, "5_route_drc.rpt")])
 def test_missing_flow_file_fails(tmp_path, missing):
