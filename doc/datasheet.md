@@ -137,5 +137,6 @@ corners of their own):
 
 The setup slack is 0.0000 ns at both corners because the latch's D path flows through the open
 latch: static timing lends it time from the gate (1.42 ns of 4.51 ns allowed at the slow corner)
-and reports that endpoint at zero. The flow's hold repair adds three delay buffers, which the
-routed netlist's bench covers.
+and reports that endpoint at zero. The flow buffers each of the three ports with its choice of
+buffer there, sky130_fd_sc_hd__clkdlybuf4s15_1, found no hold or setup miss to repair, and the
+routed netlist's bench covers the buffered design.
