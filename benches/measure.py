@@ -123,8 +123,40 @@ def psr(data, average=20, drift=0.5e-3):
     return {"dvout_mv": 1e3 * abs(move), "psrr_db": 20 * math.log10((high - low) / max(abs(move), 1e-9))}
 
 
+# input levels of the range bench, as shares of vdd, after its start-up level at mid-supply
+RANGE_LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+
+
+def input_range(data, average=10, drift=0.5e-3, tolerance=1e-3):
+    """Signed settled error at each input level of the range bench, and the worst magnitude.
+
+    A level whose output has not settled, or whose limit cycle has stopped, prints no error of its
+    own, and then no worst either; the reason goes to stderr.
+    """
+    time, out = column(data, "time"), column(data, "v(out)")
+    half = float(np.median(column(data, "v(ref)")))
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
+    levels = plateaus(time, column(data, "v(src)"), min_length=10e-6)[1:]
+    expected = [share * 2 * half for share in RANGE_LEVELS]
+    found = [level for _, _, level in levels]
+    if len(found) != len(expected) or any(abs(a - b) > tolerance for a, b in zip(found, expected)):
+        raise MeasureError(f"input levels {', '.join(f'{level:.4g}' for level in found)} V, "
+                           f"{len(expected)} from {expected[0]:.4g} to {expected[-1]:.4g} V expected")
+    figures = {}
+    for share, (start, stop, level) in zip(RANGE_LEVELS, levels):
+        try:
+            settled_out = held_level(time, out, edges, start, stop, average, drift)[0]
+        except MeasureError as error:
+            print(f"range: input {share:.1f} vdd: {error}", file=sys.stderr)
+            continue
+        figures[f"err_{round(100 * share)}_mv"] = 1e3 * (settled_out - level)
+    if len(figures) == len(RANGE_LEVELS):
+        figures["err_mv"] = max(abs(value) for value in figures.values())
+    return figures
+
+
 # every bench's measurement, by the bench's name
-BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr,
+BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr, "range": input_range,
            "step": edges.step, "step_phases": edges.step_phases, "slew": edges.slew,
            "pulse": pulses.pulse, "lut": logic.lut}
 
