@@ -3,12 +3,61 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
+SWEEPS = benches/sweeps.toml
+SWEEP_RUNS = build/sweeps
+BENCH ?= follow
+CORNER ?= tt
+JOBS ?= 3
 
-.PHONY: sim pytest test results plots layout clean
+# datasheet sweeps: corners and conditions
+RANGE_CORNERS = tt,ss_cold,ff_hot,sf_hot
+LOAD_CORNERS = ss_cold,tt
+LOADS = 2p,5p,10p,20p,50p
+IDD_CORNERS = tt,ss_cold,ff_hot,sf_hot,sf_cold,fs_cold,fs_hot,ff_hot_low
+OFFSET_CORNERS = ss_cold,ff_hot
+OFFSET_SAMPLES = 40
 
-# run the follower at typical and print its figures
-sim:
-	$(SIGNOFF) sim $(CONFIG) follow --corner tt --out build/sim
+.PHONY: sim pytest test results plots layout clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
+
+# run one bench at one corner and print its figures
+sim: layout
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)_$(CORNER)
+
+# run one sweep into build/sweeps/NAME, keeping its output and exit status in NAME.log
+define sweep
+	@mkdir -p $(SWEEP_RUNS)
+	$(SIGNOFF) sim -j $(JOBS) $(SWEEPS) $(2) --out $(SWEEP_RUNS)/$(1) > $(SWEEP_RUNS)/$(1).log 2>&1; \
+	status=$$?; echo "sweeps: signoff exited $$status" >> $(SWEEP_RUNS)/$(1).log; \
+	cat $(SWEEP_RUNS)/$(1).log; exit $$status
+endef
+
+# follower error from 0.1 to 0.9 vdd
+sweep-range: layout
+	$(call sweep,range,range --corner $(RANGE_CORNERS))
+
+# overshoot of the 10 mV steps against the load
+sweep-load: layout
+	$(call sweep,load,step step_phases --corner $(LOAD_CORNERS) --at cload=$(LOADS))
+
+# supply current over corners and skews
+sweep-idd: layout
+	$(call sweep,idd,idd --corner $(IDD_CORNERS))
+
+# offset over mismatch samples
+sweep-offset: layout
+	$(call sweep,offset,offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES))
+
+# run every sweep, then write doc/sweeps.md; a failed sweep still gets its row
+sweeps: layout
+	status=0; \
+	for target in sweep-range sweep-load sweep-idd sweep-offset; do \
+		$(MAKE) --no-print-directory $$target || status=1; \
+	done; \
+	$(PYTHON) doc/sweeps_table.py || status=1; exit $$status
+
+# write doc/sweeps.md from the sweeps' logs
+sweeps-table:
+	$(PYTHON) doc/sweeps_table.py
 
 # run the measurement tests
 pytest:
