@@ -29,6 +29,7 @@ VALUE = re.compile(rf"none|({NUMBER})|({NUMBER})\.\.({NUMBER})(?:\(sigma ({NUMBE
 ITEM = re.compile(r"([A-Za-z_]\w*)=(\S+(?: \S+\))?)")
 HEAD = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*)( mismatch)?((?: [A-Za-z_]\w*=[^ :]+)*): (.*)$")
 EXIT = re.compile(r"^sweeps: signoff exited (-?\d+)$", re.M)
+FAILED = re.compile(r"^(.+? exited with -?\d+): (.*?)(?:; see \S+)?$")
 NETLIST = re.compile(r"^Not a sign-off\. ([^;]+); runs in (\S+)$", re.M)
 SAMPLE = re.compile(rf"^offset_mv = ({NUMBER})$")
 
@@ -38,7 +39,7 @@ class SweepError(Exception):
 
 
 Range = namedtuple("Range", "low high sigma")
-Log = namedtuple("Log", "figures status netlist folder")
+Log = namedtuple("Log", "figures status netlist folder failures")
 
 
 def parse_value(text):
@@ -55,7 +56,11 @@ def parse_value(text):
 
 
 def parse_log(text):
-    """Figures of each run in a sweep's log, keyed by (bench, corner, ((name, value), ...), mismatch)."""
+    """Figures of each run in a sweep's log, keyed by (bench, corner, ((name, value), ...), mismatch).
+
+    A run that signoff reports as failed (its post script or simulator exited non-zero) has no
+    figures but the words of its failure, under the same key in failures.
+    """
     exits = EXIT.findall(text)
     if len(exits) != 1:
         raise SweepError(f"{len(exits)} exit status lines in the log, 1 expected")
@@ -69,7 +74,7 @@ def parse_log(text):
         netlist = "schematic"
     else:
         raise SweepError(f"netlist not known from {said!r}")
-    figures = {}
+    figures, failures = {}, {}
     for line in text.splitlines():
         if not line.strip() or NETLIST.match(line) or EXIT.match(line):
             continue
@@ -78,8 +83,12 @@ def parse_log(text):
             raise SweepError(f"unread line: {line[:160]}")
         bench, corner, mismatch, at, items = head.groups()
         key = (bench, corner, tuple(tuple(pair.split("=", 1)) for pair in at.split()), bool(mismatch))
-        if key in figures:
+        if key in figures or key in failures:
             raise SweepError(f"second line for {bench} at {corner}{at}")
+        failed = FAILED.match(items)
+        if failed:
+            failures[key] = f"{failed.group(1)}: {failed.group(2)}"
+            continue
         found = {}
         for item in items.split(", "):
             match = ITEM.fullmatch(item.strip())
@@ -87,7 +96,10 @@ def parse_log(text):
                 raise SweepError(f"garbled figure line: {line[:160]}")
             found[match.group(1)] = parse_value(match.group(2))
         figures[key] = found
-    return Log(figures, int(exits[0]), netlist, folder)
+    status = int(exits[0])
+    if status != 0 and not failures:
+        raise SweepError(f"signoff exited {status} and names no failed run")
+    return Log(figures, status, netlist, folder, failures)
 
 
 def read_log(name):
@@ -130,17 +142,16 @@ def number(value):
     return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.3g}"
 
 
-def judged(met, log):
-    """met or not met; a run that signoff did not end cleanly decides nothing."""
-    if not met:
-        return "not met"
-    return "met" if log.status == 0 else f"undecided: signoff exited {log.status}"
+def judged(met):
+    return "met" if met else "not met"
 
 
 def figure_of(log, key, name):
     """A single printed figure, or the words for why there is none."""
     if isinstance(log, SweepError):
         return None, f"not printed: {log}"
+    if key in log.failures:
+        return None, f"run failed: {log.failures[key]}"
     if key not in log.figures:
         return None, "not printed: no line for this run in the log"
     value = log.figures[key].get(name)
@@ -178,7 +189,7 @@ def range_rows(log, table_corners, range_corners, limits):
                 reason = post_reason(folder, share) if not isinstance(log, SweepError) else None
                 found.append(Row(where, f"no figure: {reason}" if reason else missing, limit, "not met", folder))
                 continue
-            found.append(Row(where, f"err {value:+.3g} mV", limit, judged(abs(value) <= row["max"], log), folder))
+            found.append(Row(where, f"err {value:+.3g} mV", limit, judged(abs(value) <= row["max"]), folder))
     return found
 
 
@@ -196,7 +207,7 @@ def load_rows(log, table_corners, load_corners, loads, limits):
                 if value is None:
                     found.append(Row(where, missing, limit, "not met", folder))
                     continue
-                found.append(Row(where, f"overshoot {number(value)} %", limit, judged(value <= row["max"], log), folder))
+                found.append(Row(where, f"overshoot {number(value)} %", limit, judged(value <= row["max"]), folder))
     return found
 
 
@@ -216,7 +227,7 @@ def idd_rows(log, table_corners, idd_corners, limits):
             continue
         cycle, _ = figure_of(log, ("idd", corner, (), False), "f_lc_khz")
         figure = f"idd {number(value)} nA" + (f", limit cycle {number(cycle)} kHz" if cycle is not None else "")
-        met = judged(value <= row["max"], log) if bound else "no limit"
+        met = judged(value <= row["max"]) if bound else "no limit"
         found.append(Row(where, figure, limit, met, folder))
     return found
 
@@ -250,6 +261,9 @@ def offset_rows(log, table_corners, offset_corners, count, limits):
         if isinstance(log, SweepError):
             found.append(Row(where, f"not printed: {log}", limit, "not met", run))
             continue
+        if ("offset", corner, (), True) in log.failures:
+            found.append(Row(where, f"run failed: {log.failures[('offset', corner, (), True)]}", limit, "not met", run))
+            continue
         printed = log.figures.get(("offset", corner, (), True), {}).get("offset_mv")
         if not isinstance(printed, Range) or printed.sigma is None:
             found.append(Row(where, "not printed: no offset_mv over samples in the log", limit, "not met", run))
@@ -270,7 +284,7 @@ def offset_rows(log, table_corners, offset_corners, count, limits):
             found.append(Row(where, figure, limit, "not met", run))
             continue
         figure = f"mean {mean:+.3g} mV, sigma {sigma:.3g} mV ({min(values):+.3g} to {max(values):+.3g} mV)"
-        found.append(Row(where, figure, limit, "no limit" if log.status == 0 else f"undecided: signoff exited {log.status}", run))
+        found.append(Row(where, figure, limit, "no limit", run))
     return found
 
 
@@ -346,7 +360,7 @@ def main(argv):
     limits = limit_rows(os.path.join(ROOT, LIMITS))
     logs = {name: read_log(name) for name in ("range", "load", "idd", "offset")}
     for name, log in logs.items():
-        print(f"sweeps_table: {name}: {log if isinstance(log, SweepError) else f'{len(log.figures)} runs, exit {log.status}'}")
+        print(f"sweeps_table: {name}: {log if isinstance(log, SweepError) else f'{len(log.figures)} runs with figures, {len(log.failures)} failed, exit {log.status}'}")
     found = {
         "range": range_rows(logs["range"], table_corners, make_list("RANGE_CORNERS", makefile), limits),
         "load": load_rows(logs["load"], table_corners, make_list("LOAD_CORNERS", makefile), make_list("LOADS", makefile), limits),

@@ -30,7 +30,7 @@ def case(name):
 
 
 def log_of(figures, status=0):
-    return Log(figures, status, "extracted", "build/sweeps/x/spec")
+    return Log(figures, status, "extracted", "build/sweeps/x/spec", {})
 
 
 def test_range_log_gives_its_figures():
@@ -73,7 +73,7 @@ def test_unread_line_fails():
 
 
 def test_missing_or_doubled_exit_status_fails():
-    text = case("sweeps_idd.log")
+    text = case("sweeps_range.log")
     with pytest.raises(SweepError, match="0 exit status lines"):
         sweeps_table.parse_log(text.replace("sweeps: signoff exited 0\n", ""))
     with pytest.raises(SweepError, match="2 exit status lines"):
@@ -81,7 +81,7 @@ def test_missing_or_doubled_exit_status_fails():
 
 
 def test_second_line_of_a_run_fails():
-    text = case("sweeps_idd.log")
+    text = case("sweeps_range.log")
     with pytest.raises(SweepError, match="second line"):
         sweeps_table.parse_log(text.splitlines()[0] + "\n" + text)
 
@@ -94,30 +94,42 @@ def test_missing_log_gives_unmet_rows():
     assert all("no log build/sweeps/idd.log" in row.figure for row in rows)
 
 
-def test_failed_exit_decides_nothing():
-    log = sweeps_table.parse_log(case("sweeps_idd.log").replace("exited 0", "exited 1"))
-    rows = sweeps_table.idd_rows(log, CORNERS, ["tt"], LIMITS)
-    assert rows[0].met == "undecided: signoff exited 1"
+def test_failed_exit_that_names_no_run_fails():
+    with pytest.raises(SweepError, match="exited 1 and names no failed run"):
+        sweeps_table.parse_log(case("sweeps_range.log").replace("exited 0", "exited 1"))
+
+
+def test_failed_run_is_a_row_with_its_reason():
+    log = sweeps_table.parse_log(case("sweeps_idd.log"))
+    assert log.status == 1
+    rows = sweeps_table.idd_rows(log, CORNERS, ["fs_cold", "tt"], LIMITS)
+    assert rows[0].met == "not met"
+    assert rows[0].figure == ("run failed: the post of bench idd exited with 1: "
+                              "idd: output still moves 14.8 mV over the 20 cycles before 0.0006933 s")
+    assert rows[1].met == "met"
 
 
 def test_idd_limit_at_tt_only():
-    log = sweeps_table.parse_log(case("sweeps_idd.log"))
-    rows = sweeps_table.idd_rows(log, CORNERS, ["tt", "ss_cold", "ff_hot"], LIMITS)
+    text = case("sweeps_idd.log")
+    log = sweeps_table.parse_log("".join(line for line in text.splitlines(True) if not line.startswith("idd sf_cold")))
+    rows = sweeps_table.idd_rows(log, CORNERS, ["tt", "ss_cold", "ff_hot", "sf_cold"], LIMITS)
     assert (rows[0].figure, rows[0].met) == ("idd 172 nA, limit cycle 961 kHz", "met")
-    assert (rows[1].figure, rows[1].met) == ("idd 31.5 nA, limit cycle 52.1 kHz", "no limit")
-    assert rows[2].figure == "not printed: no line for this run in the log" and rows[2].met == "not met"
+    assert (rows[1].figure, rows[1].met) == ("idd 7.1 nA, limit cycle 47.8 kHz", "no limit")
+    assert (rows[2].figure, rows[2].met) == ("idd 1151 nA, limit cycle 4886 kHz", "no limit")
+    assert rows[3].figure == "not printed: no line for this run in the log" and rows[3].met == "not met"
     over = log_of({("idd", "tt", (), False): {"idd_na": 250.0}})
     assert sweeps_table.idd_rows(over, CORNERS, ["tt"], LIMITS)[0].met == "not met"
 
 
 def test_load_rows_read_the_swept_load():
     log = sweeps_table.parse_log(case("sweeps_load.log"))
-    rows = sweeps_table.load_rows(log, CORNERS, ["ss_cold"], ["2p", "10p", "50p"], LIMITS)
-    step = rows[:3]
-    assert [(row.figure, row.met) for row in step] == [("overshoot 48.2 %", "not met"), ("overshoot 15 %", "met"),
-                                                       ("not printed: no line for this run in the log", "not met")]
+    rows = sweeps_table.load_rows(log, CORNERS, ["ss_cold"], ["2p", "5p", "10p", "1p"], LIMITS)
+    step, phases = rows[:4], rows[4:]
+    assert step[0].figure.startswith("run failed: the post of bench step exited with 1: step: raw ripple")
+    assert [(row.figure, row.met) for row in step[1:]] == [("overshoot 622 %", "not met"), ("overshoot 15 %", "met"),
+                                                           ("not printed: no line for this run in the log", "not met")]
     assert step[0].run == "build/sweeps/load/spec/step/ss_cold_cload_2p"
-    assert all(row.met == "not met" for row in rows[3:])
+    assert [(row.figure, row.met) for row in phases[1:3]] == [("overshoot 684 %", "not met"), ("overshoot 111 %", "not met")]
 
 
 def write_samples(root, corner, values):
