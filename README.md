@@ -80,7 +80,8 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make sim` | runs the follower at the typical corner and prints err_mv, ripple_mv, f_lc_khz and idd_na |
+| `make sim BENCH=step CORNER=ss_cold` | draws the layout, runs one bench of signoff/digota.toml at one corner into build/sim/BENCH_CORNER and prints its figures (follow at tt by default) |
+| `make sweeps` | runs the datasheet sweeps of benches/sweeps.toml (`make sweep-range`, `sweep-load`, `sweep-idd`, `sweep-offset`) into build/sweeps, then writes doc/sweeps.md; outside CI |
 | `make test` | draws the layout, runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
@@ -96,5 +97,6 @@ CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with a
 | doc/budget.md | first-cut and present figures against the plan's budgets |
 | doc/design_review.rst | the review table: failing case, severity, fix, covering test and its result now |
 | doc/corners.md | each block's shortest bench at the crossings of the rated ranges and at the skews, run once outside CI by `python3 doc/corners_table.py` |
+| doc/sweeps.md | input range, load range, supply current over corners and skews, offset over mismatch, on the extracted core; written by `python3 doc/sweeps_table.py` from the logs of `make sweeps` |
 | doc/failures.md | design failures met, with cause and fix |
 | doc/layout.png | the drawn core, from `python3 layout/plot_layout.py build/layout/digota.gds doc/layout.png` |
