@@ -19,9 +19,9 @@ OFFSET_SAMPLES = 40
 
 .PHONY: sim pytest test results plots layout clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
 
-# run one bench at one corner and print its figures
+# run one bench at one corner, nominal devices, and print its figures
 sim: layout
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out build/sim/$(BENCH)_$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim/$(BENCH)_$(CORNER)
 
 # run one sweep into build/sweeps/NAME, keeping its output and exit status in NAME.log
 define sweep
