@@ -226,9 +226,11 @@ Review of the first circuit
      - missed (signoff/pending)
    * - V7. Lighter loads destabilise the follower.
      - medium
-     - Not done: the load sweep is not built.
-     - none yet
-     - open
+     - Not done: the load sweep (make sweep-load, doc/sweeps.md) states the range, and no load meets
+       both rows at ss, 0 C yet.
+     - make sweep-load, extracted, ss_cold and tt at 2, 5, 10, 20 and 50 pF
+     - open: ss_cold 20 and 50 pF hold (6.87 and 0.249 % over eight phases) but 20 pF gives
+       3.17 kHz; 10 pF 111 %; 5 pF 684 % (ss_cold) and 46.5 % (tt)
    * - V8. The idle pull-up leaks into the output at hot corners.
      - medium
      - Pull-up switch at L = 0.5 (12 against 65 nA/um at ff, 70 C).

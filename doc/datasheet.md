@@ -87,6 +87,19 @@ model has been built, so there is no THD, open-loop gain or noise figure yet. No
 model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
 ngspice has no periodic noise analysis and its devices are silent in transient.
 
+## Sweeps
+
+doc/sweeps.md holds the input range, the load range, the supply current over corners and skews
+and the offset over mismatch, each from one run of `make sweeps` on the extracted core
+(build/sweeps). The follower holds its 25 mV at every input level from 0.4 to 0.8 vdd at tt,
+ss, 0 C, ff, 70 C and sf, 70 C. At ff, 70 C the error reaches 118 mV at 0.1 vdd, and at tt the
+output has not settled within 150 limit cycles at 0.2 and 0.9 vdd. The 10 mV steps hold their 20 %
+at 20 and 50 pF at ss, 0 C in all eight phases of step_phases, and at 10 to 50 pF at tt, while at
+ss, 0 C and 10 pF step_phases reads 111 % (open), and 5 pF rings at both corners (43 to 684 %).
+Because the bandwidth at ss, 0 C falls to 3.17 kHz at 20 pF, no load meets both the bandwidth
+and the stability row at ss, 0 C yet. Offset over 40 samples is 0.34 mV mean with a sigma of
+6.3 mV at ss, 0 C, and 13.2 mV mean with a sigma of 5.92 mV at ff, 70 C.
+
 ## Plots
 
 The plots are drawn by `make plots` (doc/plots.py). The ones below come from the whole run of the

@@ -217,3 +217,18 @@ the window then rings. The present driver meets the nominal rows because its dow
 about 1 us late: small errors see a lower gain than large ones. That dead band is what the
 pulse rows measure. A fix needs a wider linear range of the pair or a drive that grows only for
 long pulses; neither is built.
+
+## Light loads ring (open)
+The load sweep on the extracted core (doc/sweeps.md) gives a worst overshoot of 46.5 % at tt and
+684 % at ss, 0 C with 5 pF, and 675 to 731 % with 2 pF. The gain per cycle goes as 1 / C_L, so
+below 10 pF it passes the value at which the sampled loop rings (design review V7). At 20 pF the
+steps hold at ss, 0 C but the bandwidth falls to 3.17 kHz. No fix is built. A drive that keeps
+the gain per cycle well under 1 would widen the range, which is the open item of the entry above.
+
+## Input range near the rails (open)
+The range sweep on the extracted core holds 25 mV from 0.4 to 0.8 vdd at every corner swept. At
+ff, 70 C the error is 118, 74.1 and 41.9 mV at 0.1, 0.2 and 0.3 vdd, the low-input side of the
+follower error at ff, 70 C (entry "The drawn core missed the follower error at ff, 70 C"). At tt
+it is 49.8 mV at 0.1 vdd, and at 0.2 and 0.9 vdd the output still moves after 150 limit cycles;
+at ss, 0 C and 0.9 vdd the limit cycle slows to 15 cycles in a hold of 150 mid-supply cycles. The cause at tt has
+not been analysed. No fix is built.
