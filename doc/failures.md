@@ -230,5 +230,5 @@ The range sweep on the extracted core holds 25 mV from 0.4 to 0.8 vdd at every c
 ff, 70 C the error is 118, 74.1 and 41.9 mV at 0.1, 0.2 and 0.3 vdd, the low-input side of the
 follower error at ff, 70 C (entry "The drawn core missed the follower error at ff, 70 C"). At tt
 it is 49.8 mV at 0.1 vdd, and at 0.2 and 0.9 vdd the output still moves after 150 limit cycles;
-at ss, 0 C and 0.9 vdd the limit cycle slows to 15 cycles in a hold of 150 mid-supply cycles. The cause at tt has
-not been analysed. No fix is built.
+at ss, 0 C and 0.9 vdd the limit cycle slows to 15 cycles in a hold of 150 mid-supply cycles.
+The cause at tt has not been analysed. No fix is built.
