@@ -12,7 +12,7 @@ import numpy as np
 import edges
 import logic
 import pulses
-from waveform import MeasureError, column, crossings, mean_between, plateaus, read_data, whole_cycles
+from waveform import MeasureError, column, crossings, mean_between, plateaus, read_data, thd_pct, whole_cycles
 
 
 def follow(data, average=20, ripple=10):
@@ -123,10 +123,16 @@ def psr(data, average=20, drift=0.5e-3):
     return {"dvout_mv": 1e3 * abs(move), "psrr_db": 20 * math.log10((high - low) / max(abs(move), 1e-9))}
 
 
+def thd(data, frequency=100.0):
+    """THD of the raw output over the last whole period of the sine."""
+    time = column(data, "time")
+    return {"thd_pct": thd_pct(time, column(data, "v(out)"), frequency, float(time[-1]) - 1 / frequency - 1e-9)}
+
+
 # every bench's measurement, by the bench's name
 BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr,
            "step": edges.step, "step_phases": edges.step_phases, "slew": edges.slew,
-           "pulse": pulses.pulse, "lut": logic.lut}
+           "pulse": pulses.pulse, "lut": logic.lut, "thd": thd}
 
 
 def main(argv):

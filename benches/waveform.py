@@ -67,3 +67,21 @@ def whole_cycles(edges, start, stop, count):
     if len(inside) < count + 1:
         raise MeasureError(f"{len(inside)} limit-cycle edges from {start:.4g} s to {stop:.4g} s, {count + 1} needed")
     return float(inside[-count - 1]), float(inside[-1])
+
+
+def thd_pct(time, wave, frequency, start, periods=1, harmonics=10, points=1 << 15):
+    """Total harmonic distortion of wave over whole periods of frequency from start, in %.
+
+    The wave is resampled on a uniform grid by linear interpolation; harmonics 2 to harmonics
+    against the fundamental.
+    """
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"no waveform over {periods} period(s) from {start:.4g} s")
+    grid = start + np.arange(points * periods) * (1 / frequency / points)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, wave)))
+    fundamental = spectrum[periods]
+    if not fundamental > 0:
+        raise MeasureError("no fundamental in the waveform")
+    distortion = np.sqrt(np.sum(spectrum[[periods * order for order in range(2, harmonics + 1)]] ** 2))
+    return float(100 * distortion / fundamental)
