@@ -1,0 +1,120 @@
+"""The model bench: block benches, the model's figures and the transistor step at one corner.
+
+    python3 model/bench.py            (run by signoff as the command bench model)
+"""
+
+import math
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import blocks
+import digota_model
+import edges
+import spice
+from waveform import MeasureError, read_data, thd_pct
+
+# the specification's THD case: 100 mVpp at 100 Hz around mid-supply
+SINE_AMPLITUDE = 0.05
+SINE_FREQUENCY = 100.0
+
+# cycles held at each level of the model's step and slew stimuli, as in the transistor deck
+HOLD_CYCLES = 60
+
+# the step bench's 10 mV step, the slew bench's 200 mV step
+SMALL_STEP = 0.01
+LARGE_STEP = 0.2
+EDGE = 1e-6
+
+
+def ramp_source(levels, hold):
+    """Held input levels, hold seconds each, joined by 1 us edges."""
+    def source(time):
+        index = min(int(time // hold), len(levels) - 1)
+        if index == 0 or time - index * hold >= EDGE:
+            return levels[index]
+        share = (time - index * hold) / EDGE
+        return levels[index - 1] + share * (levels[index] - levels[index - 1])
+    return source
+
+
+def bandwidth(data):
+    """0.35 over the 10-90 % rise of the 10 mV up-step from mid-supply, settled levels as the step bench."""
+    held, half = edges.held_levels(data, 20, 1e-3)
+    rising = [move for move in edges.steps(held, 0.005, 0.02)
+              if move["to"] > move["from"] and abs(move["from"] - half) < 1e-3]
+    if len(rising) != 1:
+        raise MeasureError(f"{len(rising)} up-steps of 10 mV from mid-supply found, 1 expected")
+    low, high = edges.passing_times(data["time"], data["v(out)"], rising[0], 0.1, 0.9)
+    return 0.35 / (high - low) * 1e-3
+
+
+def model_figures(parameters):
+    """Every figure of the model at the corner of its parameters."""
+    vdd = parameters["vdd"]
+    middle = vdd / 2
+    quiet = digota_model.Follower(parameters)
+    noise_rms, jitter = digota_model.noise(parameters, quiet)
+    noisy = digota_model.Follower(parameters, jitter=jitter, phase_map=quiet.map)
+    follower = quiet
+    hold = HOLD_CYCLES * follower.period()
+    figures = {"noise_uvrms": 1e6 * noise_rms, "jitter_ns": 1e9 * jitter}
+
+    # 10 mV step at mid-supply, noiseless as the transistor deck is
+    step = follower.run(ramp_source([middle, middle + SMALL_STEP], hold), 2 * hold)
+    figures["bw_khz"] = bandwidth(step)
+
+    # 200 mV steps centred on mid-supply
+    low, high = middle - LARGE_STEP / 2, middle + LARGE_STEP / 2
+    slew = edges.slew(follower.run(ramp_source([low, high, low], hold), 3 * hold, out=low))
+    figures["sr_rise_v_per_ms"], figures["sr_fall_v_per_ms"] = slew["sr_rise_v_per_ms"], slew["sr_fall_v_per_ms"]
+
+    # sine from mid-supply after the hold, with the crossing jitter; THD over the last whole period
+    period = 1 / SINE_FREQUENCY
+
+    def sine(time):
+        return middle + (SINE_AMPLITUDE * math.sin(2 * math.pi * SINE_FREQUENCY * (time - hold)) if time > hold else 0.0)
+
+    wave = noisy.run(sine, hold + 1.25 * period)
+    figures["thd_pct"] = thd_pct(wave["time"], wave["v(out)"], SINE_FREQUENCY, hold + 0.25 * period)
+
+    # open-loop DC gain
+    gain = digota_model.open_loop_gain(quiet)
+    figures["gain_db"] = 20 * math.log10(gain["gain"])
+    figures["ns_per_mv"] = 1e6 * digota_model.pulse_per_volt(quiet)
+    figures["f_lc_khz"] = 1e-3 / quiet.period()
+    return figures
+
+
+def transistor_bandwidth(where):
+    """The follower's 10 mV step on the drawn core's netlist at the same corner."""
+    folder = spice.run(where, "step_tran", [], netlist=where["netlist"], minutes=30, may_fail=("edge_a", "edge_b"))
+    return bandwidth(read_data(os.path.join(folder, "step_tran.data")))
+
+
+def main():
+    try:
+        where = spice.corner()
+        path = os.path.join(where["dir"], "parameters.json")
+        print("model: block benches", file=sys.stderr)
+        blocks.write(blocks.measure(where), path)
+        print("model: switching law", file=sys.stderr)
+        figures = model_figures(digota_model.load(path))
+        print("model: transistor step", file=sys.stderr)
+        figures["bw_tran_khz"] = transistor_bandwidth(where)
+    except (spice.SimulationError, blocks.ParameterError, digota_model.ParameterError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures["bw_error_pct"] = 100 * abs(figures["bw_khz"] - figures["bw_tran_khz"]) / figures["bw_tran_khz"]
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
