@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/digota.toml
 
-.PHONY: sim pytest test results plots layout clean
+.PHONY: sim pytest test results plots layout thd clean
 
 # run the follower at typical and print its figures
 sim:
@@ -34,6 +34,20 @@ plots:
 # draw the core's layout from cells/*.spice
 layout:
 	$(PYTHON) layout/digota_layout.py build/layout/digota.gds
+
+# transistor THD at the slow corner beside the model's (about ten minutes; not in CI)
+thd: layout
+	mkdir -p build
+	$(SIGNOFF) sim benches/thd.toml thd --corner ss_cold -j 1 --out build/thd > build/thd.log; \
+		status=$$?; cat build/thd.log; exit $$status
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold -j 1 --out build/thd_model > build/thd_model.log; \
+		status=$$?; cat build/thd_model.log; exit $$status
+	@for log in build/thd.log build/thd_model.log; do \
+		grep -q "ss_cold: .*thd_pct=[0-9]" $$log || { echo "no THD figure in $$log"; exit 1; }; \
+	done
+	@echo "THD at ss_cold, 100 mVpp, 100 Hz, 10 pF:"
+	@echo "  transistors, extracted core: $$(grep -o 'thd_pct=[0-9.e+-]*' build/thd.log | head -1)"
+	@echo "  model: $$(grep -o 'thd_pct=[0-9.e+-]*' build/thd_model.log | head -1)"
 
 clean:
 	rm -rf build
