@@ -48,14 +48,15 @@ Review of the plan
      - Output stacks gated directly by the restore outputs; charge per pulse within 10 % of
        I_drv dt down to 3 % of t_x, up and down matched.
      - pulse bench, rows pulse_charge and pulse_match (tt, ss_cold)
-     - pulse rows not printed (signoff/pending); transistor THD not built
+     - pulse rows not printed (signoff/pending); THD at ss_cold 1.47 % from the model, 2.28 % on
+       the extracted core (`make thd`, open in doc/failures.md)
    * - R4. The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
        tt and still miss the level and corner dependence.
      - medium
      - The model carries every node from phase to phase, the rail as a state, currents from DC
        tables of fi_stage.
-     - model rows (not built yet)
-     - not built (model)
+     - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall
+     - model bandwidth within 9.6 % of the transistors at ss_cold (13.1 % at tt)
    * - R5. At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
        and the limit cycle stopped; no locked corner combines these.
      - high
@@ -78,7 +79,8 @@ Review of the plan
      - A decade slip on one input stage's signal device (the pfet since the reset phase) and on
        the pull-down; layout faults rebuild the extraction.
      - [[fault]] entries; the logic fault is planted, the circuit and layout faults not yet
-     - input-stage fault (reset gate to vss) fails follows_typical; logic fault fails lut_logic; layout fault fails lvs; the model's fault not built
+     - input-stage fault (reset gate to vss) fails follows_typical; logic fault fails lut_logic; layout fault fails lvs;
+       pull-down fault (current-setting nfet at 0.42 um) fails model_slew_fall (0.557 V/ms at ss_cold, model bench on a patched copy)
    * - L1. g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
      - low
      - g per cycle is 2 I_drv t_x / (n U_T C_L); f_lc >= 60 kHz at ss_cold.

@@ -30,7 +30,8 @@ ports, the phases and the changes from the published design.
 The table below is written by `python3 doc/results_table.py` from `spec/values.csv` of the
 whole sign-off run that `make test` makes (build/signoff/digota/spec/). Every bench of the whole
 OTA simulates the netlist extracted from the drawn core (source "extracted"); the lut bench runs
-the look-up's schematic. The model is not built. Every row that is missed or not measured stands
+the look-up's schematic. The model (model/) came after that run; its figures are in
+doc/datasheet.md. Every row that is missed or not measured stands
 in signoff/pending with its reason.
 
 <!-- results begin -->

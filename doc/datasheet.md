@@ -82,10 +82,51 @@ figures and the open items.
 
 The README's table of results is the datasheet's table; it comes from the sign-off run named
 there and marks each figure schematic or extracted. Every bench that simulates the whole OTA
-runs the netlist extracted from the drawn core; the lut bench runs the look-up's schematic. No
-model has been built, so there is no THD, open-loop gain or noise figure yet. Noise, once the
-model exists, will be an estimate from .noise on fi_stage carried as crossing jitter, because
-ngspice has no periodic noise analysis and its devices are silent in transient.
+runs the netlist extracted from the drawn core; the lut bench runs the look-up's schematic.
+
+## Model
+
+model/digota_model.py is the switching law in discrete time. Per limit cycle the rail pfet feeds
+the shared rail, whose level carries from phase to phase, and the two stages ramp from the reset
+level with currents from DC tables of fi_stage against input, rail and output. Each stage crosses
+the restore trip, and the difference of the crossings is a pulse whose charge Q(dt) goes to the
+10 pF load, up and down each on its own measured charge curve, which holds the down pulses' late
+start. The rising phase ends a measured look-up delay after the later crossing, and the reset
+pulls both outputs down until the next phase starts. The idle driver's leakage is added between
+pulses. Every parameter comes from block benches of the cells at the corner (model/blocks.py,
+decks in model/decks/), with the wiring capacitance of the drawn core read from its extracted
+netlist.
+
+`signoff sim signoff/digota.toml model --corner C` runs the blocks, the model, and the
+transistor follower's 10 mV step on the extracted core for comparison, in under 4 minutes a
+corner. Figures from the model bench at tt and ss_cold (model unless named transistors):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| THD, 100 mVpp at 100 Hz, % | 0.128 | 1.47 |
+| open-loop DC gain, dB | 64.3 | 71.5 |
+| bandwidth, 10 mV step, kHz | 71.7 | 7.10 |
+| bandwidth, transistors, kHz | 71.7T | 7.86 |
+| bandwidth error, % | 13.1 | 9.6 |
+| slew rise / fall, V/ms | 30.8 / 21.5 | 2.39 / 3.27 |
+| pulse width per mV at mid-supply, ns | 6.56 | 160 |
+| limit cycle, kHz | 1266 | 64.6 |
+| input-referred noise, 1 Hz to 5 kHz, uV rms | 30.1 | 133 |
+
+At tt the model's limit cycle runs at 1.27 MHz against about 0.86 MHz on the transistors (the
+step deck's probe), and its bandwidth agrees within 13 %. The model's falling slew at ss_cold,
+3.27 V/ms, is above the transistors' 2.18 V/ms (slew bench). Neither difference is explained yet.
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in transient. .noise of the input pair at its rising-phase operating point, averaged over
+the crossing time and sampled once a cycle with its aliases folded into the band, gives the pair's
+part; .noise of restore_inv's threshold stage at its trip, integrated up to the bandwidth of a
+crossing, gives a timing error of each crossing. Both are carried into the model's THD run as a
+seeded random timing error each cycle (54 ns rms at ss_cold).
+
+`make thd` runs the transistor follower with the same sine at ss_cold (benches/thd.sp) beside
+the model: 2.28 % on the extracted core against the model's 1.47 %. The transistors miss the
+specification's 2 %; doc/failures.md holds the open item.
 
 ## Plots
 

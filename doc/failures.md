@@ -217,3 +217,41 @@ the window then rings. The present driver meets the nominal rows because its dow
 about 1 us late: small errors see a lower gain than large ones. That dead band is what the
 pulse rows measure. A fix needs a wider linear range of the pair or a drive that grows only for
 long pulses; neither is built.
+
+## Model: stage current taken with vsn at vss
+The first stage table held vsn at vss in the rising phase. At an input near mid-supply + 100 mV
+the stage nfet then sank more than the input pfets gave (-0.13 nA at ss, 0 C with the output at
+the trip), so the model's P stage never crossed in the slew step and the phase map had no limit
+cycle there. In the rising phase vsn floats and only the stage nfets charge it, so their net
+current is nil: the model now takes the rising-phase stage current as the pfets' current drawn
+from the rail (fi_table's rail column), and keeps the measured output current for the reset.
+
+## Model: restore noise read off the slope
+.noise on the whole restore_inv chain, biased at its DC trip, gave 0.95 mV and 22.5 mV rms of
+input-referred noise in two runs whose trips differed by 2 uV: the three stages' gain is too high
+for an operating point to stay on the slope. The noise deck now biases the threshold stage alone at
+its own trip, whose noise the later stages only add to divided by its gain (0.71 mV at ss, 0 C).
+
+## Model: leakage counted as gate feedthrough
+The first model follower gave 54.9 kHz against the transistors' 82.5 kHz at tt (model bench,
+33.5 %, model_agreement allows 25 %). The charge bench's cycle with equal crossings delivered
+1.44 fC, and the model added that every cycle, 0.14 mV up, but most of it was the idle driver's
+leakage over the bench's long cycle. Down pulses start 44 ns late at tt, so the output crept up
+after each step and its settled level came late. The bench now subtracts the idle currents times
+the cycle's stretches, which the model adds from its own durations: 71.7 kHz, 13 % (scratch run
+of the same parameters, then the model bench).
+
+## Model: charge bench time step too small at tt
+The phase-chain deck stopped at tt with "timestep too small" with its step limit at a 2000th of
+the crossing time (0.17 ns). A 500th, bounded by a fifth of the reset fall, with reltol = 1e-4
+runs.
+
+## Transistor THD above the model's at ss, 0 C (open)
+`make thd` gives 2.28 % on the extracted core at ss, 0 C, 0.45 V (benches/thd.toml, 100 mVpp at
+100 Hz, last whole period), against the model's 1.47 % (model bench at ss_cold) from parameters
+at the same corner. The specification's row judges the model, which meets 2 %; the transistors
+do not. The model holds the pulse per mV, the down pulses' dead band and the bandwidth within some
+10 % of the transistors there, so the difference is not yet explained. Suspects are the pull-down's
+dependence on the output level within a pulse (the model scales Q(dt) by the DC current at the
+level held at the start of the cycle) and the rail near the top of the window, where
+stability_phases fails. Not analysed further.
