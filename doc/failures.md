@@ -250,8 +250,9 @@ runs.
 `make thd` gives 2.28 % on the extracted core at ss, 0 C, 0.45 V (benches/thd.toml, 100 mVpp at
 100 Hz, last whole period), against the model's 1.47 % (model bench at ss_cold) from parameters
 at the same corner. The specification's row judges the model, which meets 2 %; the transistors
-do not. The model holds the pulse per mV, the down pulses' dead band and the bandwidth within some
-10 % of the transistors there, so the difference is not yet explained. Suspects are the pull-down's
-dependence on the output level within a pulse (the model scales Q(dt) by the DC current at the
-level held at the start of the cycle) and the rail near the top of the window, where
-stability_phases fails. Not analysed further.
+do not. The model's bandwidth is within 10 % of the transistors' there (7.10 against 7.86 kHz),
+but its pulse per mV is 160 ns against about 190 ns, and its down pulses start 0.82 us late
+(charge bench of restore_inv, cm_lut and out_driver with the model's ramps) against 1.34 us on
+the extracted core's pulse bench. A narrower dead band in the model is the first suspect; the
+pull-down's dependence on the output level within a pulse and the rail near the top of the window,
+where stability_phases fails, are the others. Not analysed further.
