@@ -35,7 +35,7 @@ plots:
 layout:
 	$(PYTHON) layout/digota_layout.py build/layout/digota.gds
 
-# transistor THD at the slow corner beside the model's (about ten minutes; not in CI)
+# transistor THD at the slow corner beside the model's (about three minutes; not in CI)
 thd: layout
 	mkdir -p build
 	$(SIGNOFF) sim benches/thd.toml thd --corner ss_cold -j 1 --out build/thd > build/thd.log; \
