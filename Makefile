@@ -17,7 +17,7 @@ IDD_CORNERS = tt,ss_cold,ff_hot,sf_hot,sf_cold,fs_cold,fs_hot,ff_hot_low
 OFFSET_CORNERS = ss_cold,ff_hot
 OFFSET_SAMPLES = 40
 
-.PHONY: sim pytest test results datasheet layout lut-flow clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
+.PHONY: sim pytest test results datasheet layout lut-flow thd clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
 
 # run one bench at one corner, nominal devices, and print its figures
 sim: layout
@@ -89,6 +89,20 @@ layout:
 # the look-up logic's digital view through the stock OpenROAD flow, in build/flow/lut
 lut-flow:
 	sh flow/lut_flow.sh build/flow/lut
+
+# transistor THD at the slow corner beside the model's (about three minutes; not in CI)
+thd: layout
+	mkdir -p build
+	$(SIGNOFF) sim benches/thd.toml thd --corner ss_cold -j 1 --out build/thd > build/thd.log; \
+		status=$$?; cat build/thd.log; exit $$status
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold -j 1 --out build/thd_model > build/thd_model.log; \
+		status=$$?; cat build/thd_model.log; exit $$status
+	@for log in build/thd.log build/thd_model.log; do \
+		grep -q "ss_cold: .*thd_pct=[0-9]" $$log || { echo "no THD figure in $$log"; exit 1; }; \
+	done
+	@echo "THD at ss_cold, 100 mVpp, 100 Hz, 10 pF:"
+	@echo "  transistors, extracted core: $$(grep -o 'thd_pct=[0-9.e+-]*' build/thd.log | head -1)"
+	@echo "  model: $$(grep -o 'thd_pct=[0-9.e+-]*' build/thd_model.log | head -1)"
 
 clean:
 	rm -rf build
