@@ -11,7 +11,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results_table import RESULTS, SOURCES, holds, limits  # noqa: E402
+from results_table import RESULTS, holds, limits, source_of  # noqa: E402
 
 DATASHEET = "doc/datasheet.md"
 BEGIN, END = "<!-- figures begin -->", "<!-- figures end -->"
@@ -35,7 +35,7 @@ def row_line(name, bound, unit, spec, found):
         at_tt = [value for where, value in zip(wheres, values) if where.split()[0].rstrip(",") == "tt"]
         typical = at_tt[0] if at_tt else None
         where = ", ".join(wheres)
-    source = ", ".join(sorted({SOURCES.get(netlist, netlist) for _, _, netlist in found}))
+    source = ", ".join(sorted({source_of(spec, netlist) for _, _, netlist in found}))
     status = "met" if all(holds(spec, value) for value in values) else "missed"
     typical = number(typical) if typical is not None else ""
     return (f"| {name} | {about} ({where}) | {number(min(values))} | {typical} | {number(max(values))} "

@@ -78,9 +78,11 @@ Review of the plan
      - medium
      - A decade slip on one input stage's signal device (the pfet since the reset phase) and on
        the pull-down; layout faults rebuild the extraction.
-     - [[fault]] entries; the logic fault is planted, the circuit and layout faults not yet
+     - [[fault]] entries of signoff/digota.toml (look-up, input stage, pull-down, digital view) and
+       signoff/digota_core.toml (dropped via)
      - input-stage fault (reset gate to vss) fails follows_typical; logic fault fails lut_logic; layout fault fails lvs;
-       pull-down fault (current-setting nfet at 0.42 um) fails model_slew_fall (0.557 V/ms at ss_cold, model bench on a patched copy)
+       pull-down fault (current-setting nfet at 0.42 um) fails model_slew_fall (0.557 V/ms at ss_cold, model bench on a patched copy); digital-view fault
+       (set and reset swapped) fails lut_view_bench (38 failures)
    * - L1. g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
      - low
      - g per cycle is 2 I_drv t_x / (n U_T C_L); f_lc >= 60 kHz at ss_cold.

@@ -10,6 +10,14 @@ LIMITS = ["signoff/digota.limits.toml", "signoff/digota.toml"]
 README = "README.md"
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 SOURCES = {"configured": "extracted"}
+# benches whose figures come from something other than the transistor netlist they are given
+BENCH_SOURCES = {"model": "model", "lut_rtl": "digital view", "lut_flow": "digital view, routed"}
+
+
+def source_of(spec, netlist):
+    """What a figure comes from: the model, the digital view, or the netlist the run names."""
+    bench = spec.get("figure", "").split(".")[0]
+    return BENCH_SOURCES.get(bench, SOURCES.get(netlist, netlist))
 
 
 def limits():
@@ -43,7 +51,7 @@ def table(values):
             figures = ", ".join(f"{float(value):.3g}" for _, value, _ in found)
             where = ", ".join(where for where, _, _ in found)
         # configured netlists are the drawn core's extraction
-        sources = ", ".join(sorted({SOURCES.get(source, source) for _, _, source in found}))
+        sources = ", ".join(sorted({source_of(spec, source) for _, _, source in found}))
         met = all(holds(spec, float(value)) for _, value, _ in found)
         status = "met" if met else "missed (see signoff/pending)"
         if stretch:

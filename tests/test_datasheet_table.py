@@ -55,3 +55,9 @@ def test_empty_values_file_fails(tmp_path):
 def test_garbled_value_fails():
     with pytest.raises(ValueError):
         datasheet_table.row_line("follows", "<= 25", "mV", {"max": 25}, [("tt", "five", "configured")])
+
+
+def test_model_figure_marked_model():
+    line = datasheet_table.row_line("thd", "<= 2", "%", {"max": 2, "figure": "model.thd_pct"},
+                                    [("ss_cold", "1.5", "configured")])
+    assert "| model | met |" in line
