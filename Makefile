@@ -77,8 +77,10 @@ results:
 	$(PYTHON) doc/results_table.py
 
 # redraw the datasheet's plots and its table of figures from the last whole run (make test)
+# and the last make thd
 datasheet: layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/model_plots.py
 	$(PYTHON) layout/plot_layout.py build/layout/digota.gds doc/layout.png
 	$(PYTHON) doc/datasheet_table.py
 

@@ -48,7 +48,7 @@ Review of the plan
      - Output stacks gated directly by the restore outputs; charge per pulse within 10 % of
        I_drv dt down to 3 % of t_x, up and down matched.
      - pulse bench, rows pulse_charge and pulse_match (tt, ss_cold)
-     - pulse rows not printed (signoff/pending); THD at ss_cold 1.47 % from the model, 2.28 % on
+     - pulse rows not printed (signoff/pending); THD at ss_cold 1.47 % from the model, 2.29 % on
        the extracted core (`make thd`, open in doc/failures.md)
    * - R4. The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
        tt and still miss the level and corner dependence.

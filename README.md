@@ -35,7 +35,7 @@ the discrete-time model of the switching law fitted to block benches of the cell
 corner (model/); "digital view" is the look-up logic's SystemVerilog view in Icarus and, routed,
 through the stock OpenROAD flow. Every row that is missed stands in signoff/pending with its
 reason, and so do the figures of the datasheet's sweeps that miss (input range, load range) and
-the transistor THD of `make thd` (2.28 % at ss_cold against the model's 1.47 %).
+the transistor THD of `make thd` (2.29 % at ss_cold against the model's 1.47 %).
 
 <!-- results begin -->
 | row | limit | figure | where | source | status |

@@ -24,7 +24,7 @@ on a clean clone of 780aec8 with an empty HOME (the run README's table comes fro
 | supply step 0.45 to 0.55 V, output move | 0.41 mV | tt, input fixed at 0.25 V |
 | start-up yield | 40 of 40 | ss, 0 C, 0.45 V, mismatch samples |
 | limit cycle | 961 kHz / 4.9 MHz | tt / ff_hot |
-| THD, 100 mVpp at 100 Hz | 1.47 % (model), 2.28 % (extracted, `make thd`) | ss, 0 C, 0.45 V |
+| THD, 100 mVpp at 100 Hz | 1.47 % (model), 2.29 % (extracted, `make thd` on the clone of 780aec8) | ss, 0 C, 0.45 V |
 | input-referred noise, 1 Hz to 5 kHz | 30 / 133 uV rms (model estimate) | tt / ss, 0 C |
 | core area | 1441 um2 (55.1 x 26.2 um) | `make layout` |
 
@@ -223,14 +223,15 @@ crossing, gives a timing error of each crossing. Both are carried into the model
 seeded random timing error each cycle (54 ns rms at ss_cold).
 
 `make thd` runs the transistor follower with the same sine at ss_cold (benches/thd.sp) beside
-the model: 2.28 % on the extracted core against the model's 1.47 %. The transistors miss the
+the model: 2.29 % on the extracted core (make thd on the clean clone of 780aec8) against the model's 1.47 %. The transistors miss the
 specification's 2 %; doc/failures.md holds the open item.
 
 ## Plots
 
 Drawn by `make datasheet` (doc/plots.py for the waveforms and the offset histogram, from the
-whole run's build/signoff/digota/spec; layout/plot_layout.py for the layout), all on the
-extracted core.
+whole run's build/signoff/digota/spec; doc/model_plots.py for the model against the transistors,
+from the same run's model bench and `make thd`; layout/plot_layout.py for the layout), from the
+clean clone of 780aec8.
 
 | plot | content |
 |---|---|
@@ -238,6 +239,8 @@ extracted core.
 | doc/step_ss_cold.png | the same steps at ss, 0 C, 0.45 V |
 | doc/step_phases_ss_cold.png | 10 mV steps at mid-supply + 50 mV at eight phases of the limit cycle, ss, 0 C: from 1.1 % to 111 % overshoot |
 | doc/slew_ss_cold.png | 200 mV steps up and down at ss, 0 C, 0.45 V |
+| doc/model_step_ss_cold.png | the 10 mV step at mid-supply, ss, 0 C: the model (doc/model_plots.py, parameters of the whole run's model bench) against the transistors (the same bench's step on the extracted core) |
+| doc/thd_ss_cold.png | harmonics of the 100 mVpp, 100 Hz sine at ss, 0 C: the transistors (make thd, extracted) beside the model |
 | doc/offset_tt.png | follower offset over the 40 mismatch samples at tt (sigma 6.02 mV) |
 | doc/layout.png | the drawn core |
 

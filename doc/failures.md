@@ -279,7 +279,7 @@ the crossing time (0.17 ns). A 500th, bounded by a fifth of the reset fall, with
 runs.
 
 ## Transistor THD above the model's at ss, 0 C (open)
-`make thd` gives 2.28 % on the extracted core at ss, 0 C, 0.45 V (benches/thd.toml, 100 mVpp at
+`make thd` gives 2.29 % (clean clone of 780aec8; 2.28 % in its first run) on the extracted core at ss, 0 C, 0.45 V (benches/thd.toml, 100 mVpp at
 100 Hz, last whole period), against the model's 1.47 % (model bench at ss_cold) from parameters
 at the same corner. The specification's row judges the model, which meets 2 %; the transistors
 do not. The model's bandwidth is within 10 % of the transistors' there (7.10 against 7.86 kHz),
