@@ -12,7 +12,7 @@ import numpy as np
 import edges
 import logic
 import pulses
-from waveform import MeasureError, column, crossings, mean_between, plateaus, read_data, thd_pct, whole_cycles
+from waveform import MeasureError, column, crossings, mean_between, plateaus, print_figures, read_data, thd_pct, whole_cycles
 
 
 def follow(data, average=20, ripple=10):
@@ -185,12 +185,7 @@ def main(argv):
     except (OSError, MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        if not math.isfinite(value):
-            print(f"{name}: {key} is not finite", file=sys.stderr)
-            return 1
-        print(f"{key} = {value:.6g}")
-    return 0
+    return print_figures(name, figures)
 
 
 if __name__ == "__main__":

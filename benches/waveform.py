@@ -1,6 +1,9 @@
 """The shared waveform module: reading the decks' wrdata files and the primitives that every bench's
 measurement uses."""
 
+import math
+import sys
+
 import numpy as np
 
 
@@ -85,3 +88,14 @@ def thd_pct(time, wave, frequency, start, periods=1, harmonics=10, points=1 << 1
         raise MeasureError("no fundamental in the waveform")
     distortion = np.sqrt(np.sum(spectrum[[periods * order for order in range(2, harmonics + 1)]] ** 2))
     return float(100 * distortion / fundamental)
+
+
+def print_figures(name, figures):
+    """Print each figure as "key = value" for the sign-off; 1, with nothing printed, if one is not finite."""
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{name}: {key} is not finite", file=sys.stderr)
+            return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0

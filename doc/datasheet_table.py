@@ -6,12 +6,11 @@ VALUES is the run's spec/values.csv, build/signoff/digota/spec/values.csv by def
 goes between the markers in doc/datasheet.md; a row with no figure in the run is listed as such.
 """
 
-import csv
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results_table import RESULTS, holds, limits, source_of  # noqa: E402
+from results_table import RESULTS, holds, limits, read_values, source_of, write_between  # noqa: E402
 
 DATASHEET = "doc/datasheet.md"
 BEGIN, END = "<!-- figures begin -->", "<!-- figures end -->"
@@ -52,22 +51,13 @@ def table(values):
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else RESULTS
-    values = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], []).append((record["where"], record["value"], record["netlist"]))
+    values = read_values(path)
     if not values:
         print(f"datasheet_table: no figures in {path}", file=sys.stderr)
         return 1
-    with open(DATASHEET) as handle:
-        text = handle.read()
-    if BEGIN not in text or END not in text:
+    if not write_between(DATASHEET, BEGIN, END, table(values)):
         print(f"datasheet_table: {DATASHEET} has no {BEGIN} ... {END} block", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    with open(DATASHEET, "w") as handle:
-        handle.write(f"{head}{BEGIN}\n{table(values)}\n{END}{tail}")
     print(f"datasheet_table: wrote {sum(len(found) for found in values.values())} figures from {path} into {DATASHEET}")
     return 0
 

@@ -39,6 +39,16 @@ def spectrum(time, wave, frequency, periods=1):
     return 20 * np.log10(np.maximum(harmonics / harmonics[0], 1e-9))
 
 
+def finish(figure, axes, title, path):
+    """Title, legend and a small PNG."""
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    print(f"model_plots: wrote {path}")
+
+
 def draw_step(parameters, transistor, path):
     model = digota_model.Follower(parameters)
     middle = parameters["vdd"] / 2
@@ -52,12 +62,7 @@ def draw_step(parameters, transistor, path):
                   label=label, linewidth=0.8)
     axes.set_xlabel("time from the input edge (ms)")
     axes.set_ylabel("out - vdd/2 (mV)")
-    axes.set_title("10 mV step at mid-supply, ss, 0 C, 0.45 V: model against transistors", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    print(f"model_plots: wrote {path}")
+    finish(figure, axes, "10 mV step at mid-supply, ss, 0 C, 0.45 V: model against transistors", path)
 
 
 def draw_thd(parameters, transistor, path):
@@ -81,12 +86,7 @@ def draw_thd(parameters, transistor, path):
                  width=0.4, bottom=-120, label=label)
     axes.set_xlabel("harmonic of 100 Hz")
     axes.set_ylabel("dB below the fundamental")
-    axes.set_title("100 mVpp, 100 Hz, 10 pF, ss, 0 C, 0.45 V: harmonics", fontsize=9)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
-    print(f"model_plots: wrote {path}")
+    finish(figure, axes, "100 mVpp, 100 Hz, 10 pF, ss, 0 C, 0.45 V: harmonics", path)
 
 
 def main(argv):

@@ -60,21 +60,34 @@ def table(values):
     return "\n".join(lines)
 
 
-def main():
+def read_values(path):
+    """Each row's (where, value, netlist) records from a run's values.csv."""
     values = {}
-    with open(RESULTS) as handle:
+    with open(path) as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append((record["where"], record["value"], record["netlist"]))
-    print(f"results_table: read {sum(len(found) for found in values.values())} figures from {RESULTS}")
-    with open(README) as handle:
+    return values
+
+
+def write_between(path, begin, end, body):
+    """Put body between the begin and end markers of a file; False if the file lacks them."""
+    with open(path) as handle:
         text = handle.read()
-    if BEGIN not in text or END not in text:
+    if begin not in text or end not in text:
+        return False
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    with open(path, "w") as handle:
+        handle.write(f"{head}{begin}\n{body}\n{end}{tail}")
+    return True
+
+
+def main():
+    values = read_values(RESULTS)
+    print(f"results_table: read {sum(len(found) for found in values.values())} figures from {RESULTS}")
+    if not write_between(README, BEGIN, END, table(values)):
         print(f"results_table: {README} has no {BEGIN} ... {END} block", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    with open(README, "w") as handle:
-        handle.write(f"{head}{BEGIN}\n{table(values)}\n{END}{tail}")
     print(f"results_table: wrote the table into {README}")
     return 0
 

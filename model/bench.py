@@ -14,7 +14,7 @@ import blocks
 import digota_model
 import edges
 import spice
-from waveform import MeasureError, read_data, thd_pct
+from waveform import MeasureError, print_figures, read_data, thd_pct
 
 # the specification's THD case: 100 mVpp at 100 Hz around mid-supply
 SINE_AMPLITUDE = 0.05
@@ -108,12 +108,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["bw_error_pct"] = 100 * abs(figures["bw_khz"] - figures["bw_tran_khz"]) / figures["bw_tran_khz"]
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("model", figures)
 
 
 if __name__ == "__main__":

@@ -207,3 +207,11 @@ def test_unsettled_output_fails():
     data["v(out)"] = data["v(out)"] + 20.0 * data["time"]
     with pytest.raises(measure.MeasureError):
         measure.offset(data)
+
+
+def test_print_figures_prints_nothing_when_one_is_not_finite(capsys):
+    from waveform import print_figures
+    assert print_figures("idd", {"idd_na": 172.0, "f_lc_khz": float("nan")}) == 1
+    assert capsys.readouterr().out == ""
+    assert print_figures("idd", {"idd_na": 172.0}) == 0
+    assert capsys.readouterr().out == "idd_na = 172\n"
