@@ -181,3 +181,62 @@ def pulse(data):
         "q_min_pct": 100 * shortest / crossing,
         "q_mismatch_pct": 100 * mismatch,
     }
+
+
+def held_inputs(time, plus, minus, half):
+    """(start, stop, level, difference) of each stretch in which both inputs hold, in mV.
+
+    The level is the inputs' mean less half; the difference is plus less minus.
+    """
+    differences = plateaus(time, plus - minus, min_length=1.5e-6, tolerance=1e-6)
+    commons = plateaus(time, (plus + minus) / 2, min_length=1.5e-6, tolerance=1e-6)
+    found = []
+    for start, stop, difference in differences:
+        for begin, end, common in commons:
+            low, high = max(start, begin), min(stop, end)
+            if high - low >= 1.5e-6:
+                found.append((low, high, 1e3 * (common - half), 1e3 * difference))
+    return found
+
+
+def held_widths(data, skip, least):
+    """Mean signed pulse width t_p - t_m, in s, of each held input, keyed by (level, difference) in mV.
+
+    The width is read at the restore outputs p and m, as pulse_of reads it: the charge that the
+    output driver makes of it, with the dead band of its down pulses, does not enter. Each held
+    input drops skip cycles after its edge, while the floating rail settles, and needs least more.
+    """
+    time = column(data, "time")
+    half = float(np.median(column(data, "v(ref)")))
+    all_cycles = cycles(time, column(data, "v(xdut.rail_b)"), half)
+    found = {}
+    for start, stop, level, difference in held_inputs(time, column(data, "v(srcp)"), column(data, "v(srcm)"), half):
+        key = (round(level, 1), round(difference, 2))
+        if key in found:
+            raise MeasureError(f"the input level {key[0]:g} mV with {key[1]:g} mV of difference is held twice")
+        widths = []
+        for cycle in cycles_within(all_cycles, (start, stop, difference), skip, least):
+            width, direction, _, _ = pulse_of(data, half, cycle)
+            widths.append(direction * width)
+        found[key] = float(np.mean(widths))
+    if not found:
+        raise MeasureError("no input held")
+    return found
+
+
+def width_slope(points):
+    """ns of signed pulse width per mV of input difference: the least-squares line through
+    (difference in mV, width in s) at one input level, at least three differences, both signs."""
+    differences = np.array([difference for difference, _ in points], float)
+    widths = np.array([width for _, width in points], float)
+    if len(set(differences)) < 3 or not differences.min() < 0 < differences.max():
+        raise MeasureError(f"differences {sorted(set(differences))} mV: three or more, of both signs, needed")
+    return float(1e9 * np.polyfit(differences, widths, 1)[0])
+
+
+def widths_per_mv(widths):
+    """width_slope at each input level of held_widths, keyed by the level in mV."""
+    by_level = {}
+    for (level, difference), width in widths.items():
+        by_level.setdefault(level, []).append((difference, width))
+    return {level: width_slope(points) for level, points in by_level.items()}

@@ -55,8 +55,12 @@ Review of the plan
      - medium
      - The model carries every node from phase to phase, the rail as a state, currents from DC
        tables of fi_stage.
-     - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall
-     - model bandwidth within 9.6 % of the transistors at ss_cold (13.1 % at tt)
+     - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall; pulse_gain
+       bench: rows model_pulse_gain, model_pulse_gain_rail2, model_rail_shift (tt, ss_cold)
+     - model bandwidth within 9.6 % of the transistors at ss_cold (13.1 % at tt); pulse per mV
+       missed (pulse_gain runs build/pg_tt, build/pg_ss_cold): 30.6 % at tt and 33.2 % at
+       ss_cold, 11.8 % and 32.8 % with the rail doubled, rail shift 17.9 and 1.6 points apart
+       (doc/failures.md)
    * - R5. At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
        and the limit cycle stopped; no locked corner combines these.
      - high

@@ -11,7 +11,8 @@ README = "README.md"
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 SOURCES = {"configured": "extracted"}
 # benches whose figures come from something other than the transistor netlist they are given
-BENCH_SOURCES = {"model": "model", "lut_rtl": "digital view", "lut_flow": "digital view, routed"}
+BENCH_SOURCES = {"model": "model", "pulse_gain": "model against extracted", "lut_rtl": "digital view",
+                 "lut_flow": "digital view, routed"}
 
 
 def source_of(spec, netlist):

@@ -79,14 +79,23 @@ def wiring(netlist, nets):
     return total
 
 
-def dummies(netlist, net, node):
-    """Device lines of the drawn core whose drain, gate and source are all net, renamed onto node."""
+def loads(netlist, net, node):
+    """Device lines of the drawn core that load net alone, renamed onto node.
+
+    These are devices whose drain, gate and source are all net, and kit capacitors
+    (sky130_fd_pr__cap_*) with a plate on net, their other plate taken to AC ground as wiring()
+    takes a wire's other end.
+    """
     found = []
     with open(netlist) as handle:
         for line in handle:
             words = line.split()
             if len(words) > 5 and words[0][0] in "xXmM" and words[1] == words[2] == words[3] == net:
                 found.append(" ".join([f"x{node}_{words[0]}", node, node, node] + words[4:]))
+            elif (len(words) > 3 and words[0][0] in "xX" and words[3].startswith("sky130_fd_pr__cap_")
+                  and net in words[1:3]):
+                plates = [node if word == net else "0" for word in words[1:3]]
+                found.append(" ".join([f"x{node}_{words[0]}"] + plates + words[3:]))
     return found
 
 
@@ -167,7 +176,7 @@ def rail_balance(table, vin, vout):
 
 def node_capacitance(where, trip, rail):
     """C_n and C_rail: device capacitance of the schematic blocks plus the drawn core's wiring."""
-    extra = dummies(where["netlist"], "vsp", "rb")
+    extra = loads(where["netlist"], "vsp", "rb")
     folder = os.path.join(where["dir"], "node_ac")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "drawn.inc"), "w") as handle:

@@ -365,11 +365,15 @@ def open_loop_gain(follower, step=0.5e-3, swing=0.02):
     return {"gain": transconductance / conductance, "balance": balance, "gm": transconductance, "go": conductance}
 
 
+def held_width(phase_map, vinm, difference):
+    """Signed pulse width t_P - t_M of a held input, the rail at its fixed point there."""
+    return phase_map.cycle(vinm, difference, phase_map.rail_fixed_point(vinm, difference))["dt"]
+
+
 def pulse_per_volt(follower, step=0.5e-3):
     """Small-signal pulse width per volt of input difference at mid-supply."""
     middle = follower.parameters["vdd"] / 2
-    widths = [follower.map.cycle(middle, sign * step, follower.map.rail_fixed_point(middle, sign * step))["dt"]
-              for sign in (1, -1)]
+    widths = [held_width(follower.map, middle, sign * step) for sign in (1, -1)]
     return (widths[0] - widths[1]) / (2 * step)
 
 

@@ -215,6 +215,34 @@ At tt the model's limit cycle runs at 1.27 MHz against about 0.86 MHz on the tra
 step deck's probe), and its bandwidth agrees within 13 %. The model's falling slew at ss_cold,
 3.27 V/ms, is above the transistors' 2.18 V/ms (slew bench). Neither difference is explained yet.
 
+The design review's R4 test is the pulse_gain bench (model/pulse_gain.py, `signoff sim
+signoff/digota.toml pulse_gain --corner C`, about 4.5 minutes a corner). It holds out at
+mid-supply, as the pulse bench does, steps the input difference through 0, +-1 and +-2 mV at
+mid-supply and +-50 mV, and reads the pulse width per mV at p and m on the extracted core beside
+the model's at the same inputs, each with the rail at its fixed point. It then adds a
+sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the netlist,
+which the model sees only through that netlist, and runs both again. Figures in ns/mV (runs
+build/pg_tt and build/pg_ss_cold of the bench):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| transistors, mid-supply / +50 mV / -50 mV | 6.39 / 9.41 / 4.40 | 218 / 381 / 161 |
+| model | 6.55 / 8.40 / 5.74 | 160 / 255 / 134 |
+| worst error, % (25 allowed) | 30.6 | 33.2 |
+| C_rail of the model, plain / doubled, fF | 117.2 / 234.2 | 49.7 / 99.5 |
+| kit capacitor, um | 7.5 x 7.5 | 4.48 x 4.48 |
+| transistors, rail doubled | 7.23 / 10.01 / 5.47 | 224 / 382 / 169 |
+| model, rail doubled | 6.93 / 8.82 / 6.11 | 164 / 257 / 139 |
+| worst error, rail doubled, % | 11.8 | 32.8 |
+| shift with the rail doubled, transistors, % | 13.2 / 6.3 / 24.3 | 2.5 / 0.3 / 5.4 |
+| shift with the rail doubled, model, % | 5.9 / 5.0 / 6.4 | 2.6 / 0.9 / 3.8 |
+| worst shift difference, points (10 allowed) | 17.9 | 1.6 |
+
+The model misses the transistors by more than the specification's 25 % at both corners, and at
+tt it follows only a third of the transistors' shift with the rail. The causes found at tt are
+in doc/failures.md: the restore stage switches some 280 ns past its DC trip, and the rail starts
+each rising phase 53 mV lower on the transistors than in the model.
+
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. .noise of the input pair at its rising-phase operating point, averaged over
 the crossing time and sampled once a cycle with its aliases folded into the band, gives the pair's

@@ -288,3 +288,34 @@ but its pulse per mV is 160 ns against about 190 ns, and its down pulses start 0
 the extracted core's pulse bench. A narrower dead band in the model is the first suspect; the
 pull-down's dependence on the output level within a pulse and the rail near the top of the window,
 where stability_phases fails, are the others. Not analysed further.
+
+## Model: pulse per mV off the transistors at mid-supply - 50 mV and with the rail doubled (open)
+The pulse_gain bench (design review R4) at tt, run build/pg_tt: the open-loop pulse width per mV,
+read at p and m with out held, is 6.39, 9.41 and 4.40 ns/mV on the extracted core at mid-supply,
++50 mV and -50 mV, against the model's 6.55, 8.40 and 5.74 (error 30.6 %, 25 % allowed). With
+the rail doubled by a 7.5 x 7.5 um sky130_fd_pr__cap_mim_m3_1 (C_rail 117.2 to 234.2 fF in the
+model) the transistors move by 13.2, 6.3 and 24.3 %, the model by 5.9, 5.0 and 6.4 % (17.9
+points apart, 10 allowed); the errors with the rail doubled are 11.8 %. At ss, 0 C (run build/pg_ss_cold) the model is low at every
+level, 159.8, 254.5 and 134.2 against 218.4, 381.2 and 160.6 ns/mV (33.2 %; 32.8 % with a
+4.48 x 4.48 um capacitor, C_rail 49.7 to 99.5 fF), and both move by 5.4 % or less with the
+rail (1.6 points apart); the causes there are not yet traced. At tt, scratch runs of the same
+deck saving fp, fm and vsp (build/diag_tt, build/diag_tt_rail2) locate three causes:
+1. The restore stage is read at its DC trip (0.235 V), but at tt its threshold stage switches some
+   280 ns after the stage output passes the trip, with the output at 0.37 to 0.39 V, near the
+   rail. Read at the trip, the transistors give 5.56, 7.49 and 4.62 ns/mV: the restore stage
+   stretches the pulse by 1.15 and 1.26 at mid-supply and +50 mV and compresses it by 0.95 at
+   -50 mV, which the model's law does not hold.
+2. The rail starts each rising phase some 53 mV lower on the transistors (0.330, 0.366 and
+   0.294 V against the model's 0.383, 0.417 and 0.349 V): in the reset the falling stage
+   outputs pull vsp down through their 2.4 fF of wiring to it, the reset lasts 276 ns against
+   the model's 149 ns, and the falling rail_b edge pulls vsp down 31 mV more through the tail
+   pfet and 3.0 fF of wiring. The rail then still charges when the stages cross, vsp at the crossing depends on
+   C_rail (0.421 V, 0.417 V doubled, at mid-supply), and so does the stage current there and the
+   pulse per mV. In the model the rail is near its balance by the crossing, and its slope moves
+   by at most 3.3 % for any start from 0.31 to 0.43 V at mid-supply.
+3. Even at the trip the model is 12 to 24 % above the transistors, with a ramp of 0.67 mV/ns at
+   the crossing against 0.82 mV/ns; its phases are 641 and 149 ns against 761 and 276 ns, so the
+   phase chain's delays are short against the extracted core.
+Fix, not built: carry the coupling from vsp to the stage outputs and to rail_b as a capacitance
+matrix from the netlist, add the restore threshold stage's node as a state of the law with its
+own DC table, and take the phase delays from the chain with the drawn core's internal wiring.
