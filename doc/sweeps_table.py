@@ -324,7 +324,8 @@ def when(name):
 SECTIONS = [
     ("range", "Input range", "make sweep-range",
      "The follower's settled error, mean output over the last 10 whole limit cycles less the input, at nine "
-     "input levels from 0.1 to 0.9 vdd, each held 150 limit cycles after a start-up at mid-supply (range bench). "
+     "input levels from 0.1 to 0.9 vdd after a start-up at mid-supply, each held for 150 of its own limit cycles, "
+     "which a start-up at that level measures (range bench). "
      "A level whose output still moves by more than 0.5 mV between its last two sets of 10 cycles has no figure."),
     ("load", "Load range", "make sweep-load",
      "Worst overshoot of the 10 mV steps of the step bench (at mid-supply and mid-supply +-50 mV) and of the "

@@ -162,10 +162,11 @@ figures and the open items.
 doc/sweeps.md holds these sweeps, each from one run of its `make sweep-...` target on the
 extracted core (build/sweeps), with the run named in each section.
 
-- **Input range.** The follower holds its 25 mV at every input level from 0.4 to 0.8 vdd at tt,
-  ss, 0 C, ff, 70 C and sf, 70 C. At ff, 70 C the error reaches 118 mV at 0.1 vdd; at tt it is
-  49.8 mV at 0.1 vdd, and the output has not settled within 150 limit cycles at 0.2 and 0.9 vdd
-  (open, signoff/pending input_range).
+- **Input range.** The follower holds its 25 mV at every input level from 0.4 to 0.9 vdd at tt,
+  ss, 0 C and ff, 70 C, each level held for 150 of its own limit cycles (range bench, extracted
+  core). At ff, 70 C the error reaches 118 mV at 0.1 vdd; at tt it is 49.8 mV at 0.1 vdd, and at
+  0.2 vdd the output creeps to +26.5 mV over some 400 cycles (open, signoff/pending input_range;
+  doc/failures.md gives the cause).
 - **Input current.** The mean current into inp over whole limit cycles at mid-supply is
   -0.18 pA at tt (idd bench, iin_pa, whole run; the other corners are not run). Each cycle the input pair's gate
   charge kicks back up to some 43 nA through the benches' 10 kOhm source at tt, which averages out.

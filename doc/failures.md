@@ -243,12 +243,47 @@ steps hold at ss, 0 C but the bandwidth falls to 3.17 kHz. No fix is built. A dr
 the gain per cycle well under 1 would widen the range, which is the open item of the entry above.
 
 ## Input range near the rails (open)
-The range sweep on the extracted core holds 25 mV from 0.4 to 0.8 vdd at every corner swept. At
-ff, 70 C the error is 118, 74.1 and 41.9 mV at 0.1, 0.2 and 0.3 vdd, the low-input side of the
-follower error at ff, 70 C (entry "The drawn core missed the follower error at ff, 70 C"). At tt
-it is 49.8 mV at 0.1 vdd, and at 0.2 and 0.9 vdd the output still moves after 150 limit cycles;
-at ss, 0 C and 0.9 vdd the limit cycle slows to 15 cycles in a hold of 150 mid-supply cycles.
-The cause at tt has not been analysed. No fix is built.
+The range bench on the extracted core held each level for 150 cycles of the start-up at
+mid-supply. At tt, 0.5 V, 27 C it gave +49.8 mV at 0.1 vdd and no figure at 0.2 and 0.9 vdd
+(output still moving); at ff, 70 C 118, 74.1 and 41.9 mV at 0.1 to 0.3 vdd.
+
+Cause at 0.9 vdd, a bench too short for the slowed cycle. The input pair is left with some
+40 mV of Vsg there (vsp 487 mV at the crossing), so the cycle stretches to 4.47 us against
+1.17 us at mid-supply and the gain per cycle reaches 1.97 (open-loop scratch bench: inp held,
+inm and out at the level plus a ramped difference; run build/runs/open_tt). A closed-loop
+probe at 0.9 vdd (build/runs/p09) rings at half the cycle rate, -34.7, +13.3, -29.0, +11.8 mV,
+and settles at -0.45 mV after 27 of its own cycles, but the bench held it for only 39 of them.
+Fix: each level is now held for 150 of its own cycles, which a start-up at that level measures,
+and never for less than 150 start-up cycles. At tt 0.9 vdd then reads -0.475 mV
+(build/runs/range_tt_own3).
+
+Cause at 0.1 and 0.2 vdd, in the circuit. With the input at 50 mV the pair carries the tail at
+some 0.3 V of Vsg, so vsp sits at about 0.3 to 0.38 V; the leading stage output reaches the
+rail (fp within 6 mV of vsp at 417 ns) before the restore's threshold stage fires, which happens
+only near 0.37 V (0.38 V at mid-supply) although its static trip is 0.25 V. Both outputs then
+rise with the rail, and the crossing-time gain falls from 6.4 ns/mV at mid-supply to 2.7, 1.3
+and 0.5 ns/mV at 0.3, 0.2 and 0.1 vdd (open-loop bench). Each cycle with no pulse also leaves
+an up charge on out, 3.7 fC at 0.1 vdd falling to 2.1 fC at mid-supply and 0.2 fC at 0.8 vdd;
+the pull-up's inner node pu, charged to vdd in each rising phase and emptied into out when m
+falls (0.5 to 0.17 V at 0.1 vdd), is the part that grows as out falls, but the parts were not
+separated. The down pulse delivers almost nothing until P leads by about 60 ns (at 0.1 vdd
++1.25 fC at 20 and 40 ns of lead, +0.17 fC at 60 ns, -7.8 fC at 80 ns; entry "Down pulses short
+by a gate edge"), so the output settles where P leads by about 60 ns: the open-loop charge is
+nil at +49.9, +26.7 and +14.1 mV at 0.1, 0.2 and 0.3 vdd. Inside the dead band the net charge is
+about 1 fC a cycle, so the output creeps: at 0.2 vdd it starts at the input and ends at +26.5 mV
+after some 400 cycles (closed-loop probe, build/runs/p02), still moving 0.69 mV over 10 cycles
+at the 150th. The bench's +7.8 mV at 0.3 vdd passes the drift test within that creep; the
+charge balance puts its end at +14.1 mV, still inside 25 mV.
+
+Attempt (scratch, not kept): the restore's threshold pfet at L = 4 (from 2), for a lower trip.
+Open-loop bench at tt (build/var1/build/open_tt): nil charge at +43.7, +22.9 and +12.2 mV at 0.1,
+0.2 and 0.3 vdd, 0.62 ns/mV at 0.1 vdd, the up charge unchanged (3.6 fC), the cycle at
+mid-supply 1.36 us (from 1.13), and the gain per cycle at 0.8 vdd 1.22 (from 0.97). 0.2 vdd
+would still creep through the same dead band, and the higher gain above mid-supply goes against
+the stability row at ss, 0 C, which has no margin; it was not run at the other rows' corners.
+A fix needs the crossing detected before the stage outputs reach the rail at low inputs (a
+faster threshold stage, which costs current at tt) and a down pulse free of its dead band, which
+so far has broken stability at ss, 0 C (entry "Down pulses short by a gate edge").
 
 ## Model: stage current taken with vsn at vss
 The first stage table held vsn at vss in the rising phase. At an input near mid-supply + 100 mV
