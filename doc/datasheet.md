@@ -163,7 +163,7 @@ doc/sweeps.md holds these sweeps, each from one run of its `make sweep-...` targ
 extracted core (build/sweeps), with the run named in each section.
 
 - **Input range.** The follower holds its 25 mV at every input level from 0.4 to 0.9 vdd at tt,
-  ss, 0 C and ff, 70 C, each level held for 150 of its own limit cycles (range bench, extracted
+  ss, 0 C, ff, 70 C and sf, 70 C, each level held for 150 of its own limit cycles (range bench, extracted
   core). At ff, 70 C the error reaches 118 mV at 0.1 vdd; at tt it is 49.8 mV at 0.1 vdd, and at
   0.2 vdd the output creeps to +26.5 mV over some 400 cycles (open, signoff/pending input_range;
   doc/failures.md gives the cause).
