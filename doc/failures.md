@@ -235,14 +235,15 @@ allowed), and reports the borrowing endpoint at zero slack. Hold slack is 0.9693
 0.3216 ns (fast). These figures come from the flow's extracted parasitics of the routed design,
 run `sh flow/lut_flow.sh` (and `signoff sim signoff/digota.toml lut_flow --corner tt`).
 
-## Light loads ring (open)
+## Light loads ring
 The load sweep on the extracted core (doc/sweeps.md) gives a worst overshoot of 46.5 % at tt and
 684 % at ss, 0 C with 5 pF, and 675 to 731 % with 2 pF. The gain per cycle goes as 1 / C_L, so
 below 10 pF it passes the value at which the sampled loop rings (design review V7). At 20 pF the
-steps hold at ss, 0 C but the bandwidth falls to 3.17 kHz. No fix is built. A drive that keeps
-the gain per cycle well under 1 would widen the range, which is the open item of the entry above.
+steps hold at ss, 0 C but the bandwidth falls to 3.17 kHz. No fix is built, so the datasheet
+rates 10 to 50 pF. A drive that keeps the gain per cycle well under 1 would widen the range,
+which is the open item of the entry above.
 
-## Input range near the rails (open)
+## Input range below 0.4 vdd
 The range bench on the extracted core held each level for 150 cycles of the start-up at
 mid-supply. At tt, 0.5 V, 27 C it gave +49.8 mV at 0.1 vdd and no figure at 0.2 and 0.9 vdd
 (output still moving); at ff, 70 C 118, 74.1 and 41.9 mV at 0.1 to 0.3 vdd.
@@ -284,6 +285,8 @@ the stability row at ss, 0 C, which has no margin; it was not run at the other r
 A fix needs the crossing detected before the stage outputs reach the rail at low inputs (a
 faster threshold stage, which costs current at tt) and a down pulse free of its dead band, which
 so far has broken stability at ss, 0 C (entry "Down pulses short by a gate edge").
+Neither is built, so the datasheet rates inputs from 0.4 to 0.9 vdd, where every locked corner
+holds 25 mV.
 
 ## Model: stage current taken with vsn at vss
 The first stage table held vsn at vss in the rising phase. At an input near mid-supply + 100 mV
