@@ -279,12 +279,43 @@ the crossing time (0.17 ns). A 500th, bounded by a fifth of the reset fall, with
 runs.
 
 ## Transistor THD above the model's at ss, 0 C (open)
-`make thd` gives 2.29 % (clean clone of 780aec8; 2.28 % in its first run) on the extracted core at ss, 0 C, 0.45 V (benches/thd.toml, 100 mVpp at
-100 Hz, last whole period), against the model's 1.47 % (model bench at ss_cold) from parameters
-at the same corner. The specification's row judges the model, which meets 2 %; the transistors
-do not. The model's bandwidth is within 10 % of the transistors' there (7.10 against 7.86 kHz),
-but its pulse per mV is 160 ns against about 190 ns, and its down pulses start 0.82 us late
-(charge bench of restore_inv, cm_lut and out_driver with the model's ramps) against 1.34 us on
-the extracted core's pulse bench. A narrower dead band in the model is the first suspect; the
-pull-down's dependence on the output level within a pulse and the rail near the top of the window,
-where stability_phases fails, are the others. Not analysed further.
+`make thd` gives 2.29 % on the extracted core at ss, 0 C, 0.45 V (100 mVpp at 100 Hz, last whole
+period) against the model's 1.47 %. Odd and even harmonics share it: h2 1.41 %, h3 1.48 %, h4
+0.46 %, h5 0.71 % (odd 1.70 %, even 1.53 %). The output follows a rising input 0.6 to 0.8 mV low,
+the lag of a 7.9 kHz loop at that slope, but a falling input 2.9 mV high near the top of the sine
+and 5.9 mV high near its bottom: a one-sided backlash that gives the odd harmonics, and widens as
+the level falls, which gives the even ones.
+
+Cause: the down pulses' dead band. Open loop at mid-supply, out held (a scratch deck of the pulse
+bench's circuit on the extracted core), one cycle delivers 1.1, 6.6, 36 and 83.5 fC down at 3, 5,
+7 and 10 mV, against 25.3, 42.9 and 83.0 fC up at 3, 5 and 10 mV. The down gate, the NOR of p and
+rail_b with two 0.42/0.5 pfets in series, lifts xmnd1's 3.5 um gate so slowly that the stack
+reaches half its current only about 1.1 us after p has fallen. The model, with its own parameters
+at ss_cold and its down dead band moved from 0.82 us to the transistors' 1.34 us, gives 2.33 %
+(h2 1.50 %, h3 1.58 %): the transistors' figure and mix (scratch script on
+model/digota_model.py). Without jitter the model's THD follows that dead band: 1.08 % at 0.62 us,
+1.55 % at 0.82 us, 1.94 % at 1.08 us, 2.39 % at 1.34 us, 2.94 % at 1.62 us. The pull-down current
+scaled by 0.55 moves it by 0.06 points, and an up dead band matched to the down's widens the
+backlash (3.16 %). The transistors need a down dead band under about 1.1 us.
+
+Attempts, extracted core, `signoff sim` of each bench at ss_cold (idd at tt, follow at ff_hot):
+1. Down gate pfets 0.84/0.5: half the stack current 0.5 us after p, 41.4 fC down at 5 mV. THD
+   1.52 % (h2 0.88 %, h3 1.00 %), idd 174.9 nA, follow 17.7 mV; but stability 119 % (the down-step
+   from mid-supply + 60 mV), step_phases 134.6 %, slew 1.96 / 2.25 V/ms.
+2. The pull-down in two paths into one 3.5 um switch: a fast gate (0.84 um pfets) on a 1 um nfet
+   and a slow one (0.42/0.6 pfets) on a 2.5 um nfet, so that long pulses still get the whole
+   drive: 17.6 fC at 5 mV, 83.7 fC at 10 mV. THD 1.42 % (h2 0.86 %, h3 0.91 %), step_phases
+   93.4 %, idd 172.9 nA, follow 17.1 mV; but stability 77.9 % (51.2 % on the up-step to
+   mid-supply + 60 mV), slew 1.97 / 2.11 V/ms. A lighter fast path (0.42 um pfets, 0.7 um nfet)
+   gave 7.8 fC at 5 mV, no gain on the present core, and was not run further.
+3. As 1 with the pull-down stack at W = 3.2: THD 1.49 %, idd 174.2 nA, follow 17.9 mV; but
+   stability 36.1 %, step_phases 110.4 %, slew 1.95 / 1.65 V/ms.
+The present core on the same benches: stability 15.0 %, step_phases 111.4 %, slew 2.24 /
+2.18 V/ms, idd 172.0 nA, follow 21.9 mV. slew_rise fell in all three with the pull-up unchanged;
+that is not analysed. None is kept: at mid-supply + 55 mV the pulse per mV is some 2.5 times that
+at mid-supply (open loop: 213 fC down and 139 fC up at 10 mV), so the loop there already corrects
+more than the error in one cycle (entry "Gain per cycle against slew at ss, 0 C"). A smaller dead
+band adds charge there (253 fC down at 10 mV in attempt 1) or moves where a step falls in the
+cycle, and the slew rows leave no room to scale the drive down instead. The dead band that costs
+the THD holds the stability row; the fix is the open item of that entry, a pair whose pulse per
+mV does not rise at the top of the window.
