@@ -259,8 +259,12 @@ crossing, gives a timing error of each crossing. Both are carried into the model
 seeded random timing error each cycle (54 ns rms at ss_cold).
 
 `make thd` runs the transistor follower with the same sine at ss_cold (benches/thd.sp) beside
-the model: 2.29 % on the extracted core (make thd on the clean clone of 780aec8) against the model's 1.47 %. The transistors miss the
-specification's 2 %; doc/failures.md holds the open item.
+the model: 2.29 % on the extracted core (make thd on the clean clone of 780aec8) against the
+model's 1.47 %. The transistors miss the specification's 2 %. Their down pulses start 1.34 us
+late against the model's 0.82 us, and the model with the transistors' dead band gives 2.33 % with
+the same mix of second and third harmonics. A narrower dead band brings the transistors to 1.42
+to 1.52 %, but breaks the stability row at ss, 0 C, because the dead band is what holds the gain
+per cycle at the top of the signal window (doc/failures.md, signoff/pending thd_transistors).
 
 ## Plots
 
