@@ -2,63 +2,64 @@
 
 These sweeps run the benches of benches/sweeps.toml with `signoff sim` into build/sweeps, one make
 target each, and `python3 doc/sweeps_table.py` reads their logs (build/sweeps/NAME.log). The sources
-(cells, benches and the layout script) stand as in commit 57ceafa; the runs are as old as each
+(cells, benches and the layout script) stand as in commit 4e9831a; the runs are as old as each
 section says. Each section names its netlist as the log gives it (extracted: build/layout/digota.gds
 from `make layout`). A limit is the specification's, as the locked row named beside it states it;
-where that row holds at one corner only, the others are printed with no limit. 41 of 59 rows with a
+where that row holds at one corner only, the others are printed with no limit. 43 of 59 rows with a
 limit are met. The sweeps gate nothing.
 
 ## Input range
 
 The follower's settled error, mean output over the last 10 whole limit cycles less the input, at
-nine input levels from 0.1 to 0.9 vdd, each held 150 limit cycles after a start-up at mid-supply
-(range bench). A level whose output still moves by more than 0.5 mV between its last two sets of 10
-cycles has no figure. Run by `make sweep-range`, 2026-12-23 14:59 UTC.
+nine input levels from 0.1 to 0.9 vdd after a start-up at mid-supply, each held for 150 of its own
+limit cycles, which a start-up at that level measures (range bench). A level whose output still
+moves by more than 0.5 mV between its last two sets of 10 cycles has no figure. Run by `make
+sweep-range`, 2026-12-23 19:42 UTC.
 
 | condition | figure | limit | met or not | run |
 |---|---|---|---|---|
 | tt, 27 C, 0.5 V (tt), extracted, input 0.1 vdd (50 mV) | err +49.8 mV | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.2 vdd (100 mV) | no figure: output still moves 0.69 mV over the 10 cycles before 0.0005337 s | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.3 vdd (150 mV) | err +7.77 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.4 vdd (200 mV) | err +2.34 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.5 vdd (250 mV) | err +0.827 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.6 vdd (300 mV) | err +0.27 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.7 vdd (350 mV) | err -0.106 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.8 vdd (400 mV) | err -0.34 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
-| tt, 27 C, 0.5 V (tt), extracted, input 0.9 vdd (450 mV) | no figure: output still moves 0.895 mV over the 10 cycles before 0.001755 s | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.2 vdd (100 mV) | no figure: output still moves 0.693 mV over the 10 cycles before 0.0005337 s | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.3 vdd (150 mV) | err +7.78 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.4 vdd (200 mV) | err +2.32 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.5 vdd (250 mV) | err +0.82 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.6 vdd (300 mV) | err +0.267 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.7 vdd (350 mV) | err -0.108 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.8 vdd (400 mV) | err -0.341 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
+| tt, 27 C, 0.5 V (tt), extracted, input 0.9 vdd (450 mV) | err -0.475 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/tt |
 | ss, 0 C, 0.45 V (ss_cold), extracted, input 0.1 vdd (45 mV) | err +14.5 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
-| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.2 vdd (90 mV) | err +8.5 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
-| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.3 vdd (135 mV) | err +2.04 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
+| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.2 vdd (90 mV) | err +8.49 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
+| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.3 vdd (135 mV) | err +2.03 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
 | ss, 0 C, 0.45 V (ss_cold), extracted, input 0.4 vdd (180 mV) | err +1.21 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
-| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.5 vdd (225 mV) | err +0.78 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
-| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.6 vdd (270 mV) | err +0.284 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
-| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.7 vdd (315 mV) | err -7.58 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
+| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.5 vdd (225 mV) | err +0.783 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
+| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.6 vdd (270 mV) | err +0.287 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
+| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.7 vdd (315 mV) | err -7.59 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
 | ss, 0 C, 0.45 V (ss_cold), extracted, input 0.8 vdd (360 mV) | err +17.1 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
-| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.9 vdd (405 mV) | no figure: 15 limit-cycle edges from 0.03331 s to 0.03701 s, 21 needed | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/ss_cold |
+| ss, 0 C, 0.45 V (ss_cold), extracted, input 0.9 vdd (405 mV) | err +17.2 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ss_cold |
 | ff, 70 C, 0.55 V (ff_hot), extracted, input 0.1 vdd (55 mV) | err +118 mV | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/ff_hot |
 | ff, 70 C, 0.55 V (ff_hot), extracted, input 0.2 vdd (110 mV) | err +74.1 mV | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/ff_hot |
-| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.3 vdd (165 mV) | err +41.9 mV | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/ff_hot |
+| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.3 vdd (165 mV) | err +42 mV | abs(err) <= 25 mV (follows) | not met | build/sweeps/range/spec/range/ff_hot |
 | ff, 70 C, 0.55 V (ff_hot), extracted, input 0.4 vdd (220 mV) | err +23.1 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
 | ff, 70 C, 0.55 V (ff_hot), extracted, input 0.5 vdd (275 mV) | err +13.9 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
-| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.6 vdd (330 mV) | err +9.44 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
-| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.7 vdd (385 mV) | err +6.61 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
-| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.8 vdd (440 mV) | err +4.02 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
-| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.9 vdd (495 mV) | err +1.67 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
-| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.1 vdd (45 mV) | err +11.7 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
+| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.6 vdd (330 mV) | err +9.47 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
+| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.7 vdd (385 mV) | err +6.88 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
+| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.8 vdd (440 mV) | err +4.28 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
+| ff, 70 C, 0.55 V (ff_hot), extracted, input 0.9 vdd (495 mV) | err +1.77 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/ff_hot |
+| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.1 vdd (45 mV) | err +11.6 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
 | sf, 70 C, 0.45 V (sf_hot), extracted, input 0.2 vdd (90 mV) | err +9.11 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
-| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.3 vdd (135 mV) | err +7.85 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
-| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.4 vdd (180 mV) | err +4.06 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
+| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.3 vdd (135 mV) | err +7.86 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
+| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.4 vdd (180 mV) | err +4.08 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
 | sf, 70 C, 0.45 V (sf_hot), extracted, input 0.5 vdd (225 mV) | err +1.83 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
 | sf, 70 C, 0.45 V (sf_hot), extracted, input 0.6 vdd (270 mV) | err +1.3 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
-| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.7 vdd (315 mV) | err +0.889 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
-| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.8 vdd (360 mV) | err +0.3 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
-| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.9 vdd (405 mV) | err -1.97 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
+| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.7 vdd (315 mV) | err +0.887 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
+| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.8 vdd (360 mV) | err +0.291 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
+| sf, 70 C, 0.45 V (sf_hot), extracted, input 0.9 vdd (405 mV) | err -1.95 mV | abs(err) <= 25 mV (follows) | met | build/sweeps/range/spec/range/sf_hot |
 
 ## Load range
 
 Worst overshoot of the 10 mV steps of the step bench (at mid-supply and mid-supply +-50 mV) and of
 the step_phases bench (eight steps at mid-supply + 50 mV, 0.3 of a limit cycle apart) against the
-load. Run by `make sweep-load`, 2026-12-23 15:07 UTC.
+load. Run by `make sweep-load`, 2026-12-23 19:53 UTC.
 
 | condition | figure | limit | met or not | run |
 |---|---|---|---|---|
@@ -87,7 +88,7 @@ load. Run by `make sweep-load`, 2026-12-23 15:07 UTC.
 
 Mean supply current over whole limit cycles with the follower settled at mid-supply, 10 pF (idd
 bench), at the locked corners, the skews at 0.45 V and at ff, 70 C, 0.45 V. Run by `make sweep-idd`,
-2026-12-23 15:08 UTC.
+2026-12-23 19:55 UTC.
 
 | condition | figure | limit | met or not | run |
 |---|---|---|---|---|
@@ -104,7 +105,7 @@ bench), at the locked corners, the skews at 0.45 V and at ff, 70 C, 0.45 V. Run 
 
 Signed follower offset at mid-supply (offset bench) over mismatch samples with the tool's fixed
 seeds; mean and sample standard deviation from each sample's figure. Run by `make sweep-offset`,
-2026-12-23 15:18 UTC.
+2026-12-23 20:13 UTC.
 
 | condition | figure | limit | met or not | run |
 |---|---|---|---|---|
