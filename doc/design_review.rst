@@ -53,14 +53,16 @@ Review of the plan
    * - R4. The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
        tt and still miss the level and corner dependence.
      - medium
-     - The model carries every node from phase to phase, the rail as a state, currents from DC
-       tables of fi_stage.
+     - The model carries every node from phase to phase: the rail, the stage outputs and the
+       restore threshold nodes, coupled through the drawn wiring, currents from DC tables of
+       fi_stage and of the threshold stage.
      - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall; pulse_gain
        bench: rows model_pulse_gain, model_pulse_gain_rail2, model_rail_shift (tt, ss_cold)
-     - model bandwidth within 9.6 % of the transistors at ss_cold (13.1 % at tt); pulse per mV
-       missed (pulse_gain runs build/pg_tt, build/pg_ss_cold): 30.6 % at tt and 33.2 % at
-       ss_cold, 11.8 % and 32.8 % with the rail doubled, rail shift 17.9 and 1.6 points apart
-       (doc/failures.md)
+     - pulse per mV met (pulse_gain runs build/a3_pg_tt, build/a3_pg_ss_cold): 19.1 % at tt and
+       14.9 % at ss_cold, 9.9 % and 14.3 % with the rail doubled, rail shift 9.8 and 0.7 points
+       apart; model bench (build/a3_model_tt, build/a3_model_ss_cold): bandwidth within 18.0 %
+       at tt, THD 2.30 % at ss_cold (missed, transistors 2.29 %), no falling slew figure at
+       ss_cold (the model follower does not settle at mid-supply + 100 mV); doc/failures.md
    * - R5. At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,
        and the limit cycle stopped; no locked corner combines these.
      - high

@@ -52,7 +52,11 @@ def bandwidth(data):
 
 
 def model_figures(parameters):
-    """Every figure of the model at the corner of its parameters."""
+    """Every figure of the model at the corner of its parameters, and the measures that failed.
+
+    Each measure stands alone: one that fails (a follower that never settles) leaves its own
+    figures out, so that signoff fails their rows, and the others are still printed.
+    """
     vdd = parameters["vdd"]
     middle = vdd / 2
     quiet = digota_model.Follower(parameters)
@@ -63,29 +67,40 @@ def model_figures(parameters):
     figures = {"noise_uvrms": 1e6 * noise_rms, "jitter_ns": 1e9 * jitter}
 
     # 10 mV step at mid-supply, noiseless as the transistor deck is
-    step = follower.run(ramp_source([middle, middle + SMALL_STEP], hold), 2 * hold)
-    figures["bw_khz"] = bandwidth(step)
+    def step():
+        data = follower.run(ramp_source([middle, middle + SMALL_STEP], hold), 2 * hold)
+        return {"bw_khz": bandwidth(data)}
 
     # 200 mV steps centred on mid-supply
-    low, high = middle - LARGE_STEP / 2, middle + LARGE_STEP / 2
-    slew = edges.slew(follower.run(ramp_source([low, high, low], hold), 3 * hold, out=low))
-    figures["sr_rise_v_per_ms"], figures["sr_fall_v_per_ms"] = slew["sr_rise_v_per_ms"], slew["sr_fall_v_per_ms"]
+    def slew():
+        low, high = middle - LARGE_STEP / 2, middle + LARGE_STEP / 2
+        found = edges.slew(follower.run(ramp_source([low, high, low], hold), 3 * hold, out=low))
+        return {name: found[name] for name in ("sr_rise_v_per_ms", "sr_fall_v_per_ms")}
 
     # sine from mid-supply after the hold, with the crossing jitter; THD over the last whole period
-    period = 1 / SINE_FREQUENCY
+    def thd():
+        period = 1 / SINE_FREQUENCY
 
-    def sine(time):
-        return middle + (SINE_AMPLITUDE * math.sin(2 * math.pi * SINE_FREQUENCY * (time - hold)) if time > hold else 0.0)
+        def sine(time):
+            return middle + (SINE_AMPLITUDE * math.sin(2 * math.pi * SINE_FREQUENCY * (time - hold)) if time > hold else 0.0)
 
-    wave = noisy.run(sine, hold + 1.25 * period)
-    figures["thd_pct"] = thd_pct(wave["time"], wave["v(out)"], SINE_FREQUENCY, hold + 0.25 * period)
+        wave = noisy.run(sine, hold + 1.25 * period)
+        return {"thd_pct": thd_pct(wave["time"], wave["v(out)"], SINE_FREQUENCY, hold + 0.25 * period)}
 
-    # open-loop DC gain
-    gain = digota_model.open_loop_gain(quiet)
-    figures["gain_db"] = 20 * math.log10(gain["gain"])
-    figures["ns_per_mv"] = 1e6 * digota_model.pulse_per_volt(quiet)
-    figures["f_lc_khz"] = 1e-3 / quiet.period()
-    return figures
+    # open-loop DC gain and pulse width per mV
+    def gain():
+        found = digota_model.open_loop_gain(quiet)
+        return {"gain_db": 20 * math.log10(found["gain"]), "ns_per_mv": 1e6 * digota_model.pulse_per_volt(quiet),
+                "f_lc_khz": 1e-3 / quiet.period()}
+
+    failed = []
+    for measure in (step, slew, thd, gain):
+        try:
+            figures.update(measure())
+        except (MeasureError, digota_model.ParameterError) as error:
+            print(f"model: {measure.__name__}: {error}", file=sys.stderr)
+            failed.append(measure.__name__)
+    return figures, failed
 
 
 def transistor_bandwidth(where):
@@ -101,14 +116,18 @@ def main():
         print("model: block benches", file=sys.stderr)
         blocks.write(blocks.measure(where), path)
         print("model: switching law", file=sys.stderr)
-        figures = model_figures(digota_model.load(path))
+        figures, failed = model_figures(digota_model.load(path))
         print("model: transistor step", file=sys.stderr)
         figures["bw_tran_khz"] = transistor_bandwidth(where)
     except (spice.SimulationError, blocks.ParameterError, digota_model.ParameterError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    figures["bw_error_pct"] = 100 * abs(figures["bw_khz"] - figures["bw_tran_khz"]) / figures["bw_tran_khz"]
-    return print_figures("model", figures)
+    if "bw_khz" in figures:
+        figures["bw_error_pct"] = 100 * abs(figures["bw_khz"] - figures["bw_tran_khz"]) / figures["bw_tran_khz"]
+    status = print_figures("model", figures)
+    if failed:
+        print(f"model: no figures from {', '.join(failed)}", file=sys.stderr)
+    return status
 
 
 if __name__ == "__main__":

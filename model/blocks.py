@@ -16,6 +16,9 @@ INPUT_STEP = 0.0125
 RAIL_STEP = 0.005
 OUT_STEP = 0.01
 
+# lowest output level of the table: rail_b's falling edge pulls the outputs below vss
+OUT_LOW = -0.05
+
 # pulse widths of the charge bench, as shares of the crossing time
 WIDTHS = (0.01, 0.03, 0.08, 0.15, 0.3, 0.5, 0.8)
 
@@ -25,8 +28,12 @@ N_UT = 0.033
 # noise band of the specification's estimate
 NOISE_BAND = (1.0, 5e3)
 
-# drawn-core nets that the model's nodes stand for
-NODES = {"stage": ("fp", "fm"), "rail": ("vsp",), "p": ("p",), "m": ("m",), "rail_b": ("rail_b",)}
+# threshold stage table steps of input and node
+THRESHOLD_STEP = 0.0025
+
+# the restore threshold stage's node inside restore_inv, and the drawn core's nets for it
+THRESHOLD_NODE = "n1"
+THRESHOLD_NETS = ("xrp_n1", "xrm_n1")
 
 
 class ParameterError(Exception):
@@ -79,6 +86,20 @@ def wiring(netlist, nets):
     return total
 
 
+def coupling(netlist, first, second):
+    """Sum of the drawn core's capacitors between two nets, in F."""
+    total, unit = 0.0, {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 4 and words[0][0] in "cC" and {words[1], words[2]} == {first, second}:
+                value = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3].lower())
+                if value is None:
+                    raise ParameterError(f"unreadable capacitor line: {line.strip()}")
+                total += float(value.group(1)) * unit[value.group(2)]
+    return total
+
+
 def loads(netlist, net, node):
     """Device lines of the drawn core that load net alone, renamed onto node.
 
@@ -99,13 +120,87 @@ def loads(netlist, net, node):
     return found
 
 
+def drawn_wiring(netlist, path, nodes):
+    """Every capacitor of the drawn core, written onto the charge bench's nodes: a net inside a
+    block (xrp_n1) becomes that instance's node (xrp.n1), vss is ground, and the held inputs are
+    AC ground. A net that the bench lacks fails."""
+    names = dict({"vss": "0", "inp": "0", "inm": "0"}, **{node: node for node in nodes})
+    lines = ["* the drawn core's wiring on the charge bench's nodes"]
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) < 4 or words[0][0] not in "cC":
+                continue
+            ends = []
+            for net in words[1:3]:
+                instance, _, inner = net.partition("_")
+                if net in names:
+                    ends.append(names[net])
+                elif inner and instance in ("xrp", "xrm", "xlut", "xout", "xrail"):
+                    ends.append(f"{instance}.{inner}")
+                else:
+                    raise ParameterError(f"wiring to {net}, which the charge bench does not have")
+            lines.append(" ".join([f"cw{len(lines)}"] + ends + [words[3]]))
+    if len(lines) < 2:
+        raise ParameterError(f"{netlist} holds no wiring")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def trip_point(where):
-    """Inputs at which the restore output and its threshold stage's output cross mid-supply, rising input."""
+    """Inputs at which the restore output and its threshold stage's output cross mid-supply,
+    rising input, and the threshold stage's node level at which the restore output crosses."""
     folder = spice.run(where, "restore_dc", ["restore_inv", "cm_lut", "out_driver"])
     data = read_columns(os.path.join(folder, "restore_dc.data"))
     half = where["vdd"] / 2
-    return (first_crossing(data["v(in)"], data["v(p)"], half, rising=False),
-            first_crossing(data["v(in)"], data["v(xdut.n1)"], half, rising=False))
+    trip = first_crossing(data["v(in)"], data["v(p)"], half, rising=False)
+    return (trip, first_crossing(data["v(in)"], data["v(xdut.n1)"], half, rising=False),
+            float(np.interp(trip, data["v(in)"], data["v(xdut.n1)"])))
+
+
+def restore_probe(where):
+    """restore_inv with its threshold stage's node as a fifth port, so that a source can hold it:
+    the cell's own text, renamed."""
+    with open(os.path.join(spice.ROOT, "cells", "restore_inv.spice")) as handle:
+        lines = handle.read().splitlines()
+    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "restore_inv"]]
+    devices = [line.split() for line in lines if line[:1] in ("x", "X", "m", "M")]
+    if len(heads) != 1 or not any(THRESHOLD_NODE in words[1:4] for words in devices):
+        raise ParameterError(f"restore_inv has no single subcircuit with a node {THRESHOLD_NODE}")
+    lines[heads[0]] = lines[heads[0]].replace("restore_inv", "restore_probe", 1) + f" {THRESHOLD_NODE}"
+    path = os.path.join(where["dir"], "restore_probe.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def threshold_table(where, probe, node_trip):
+    """Current into the threshold stage's node against its input and its own level, in A."""
+    vdd = where["vdd"]
+    folder = spice.run(where, "threshold_dc", [], {"in_step": THRESHOLD_STEP, "node_step": THRESHOLD_STEP},
+                       netlist=probe)
+    data = read_columns(os.path.join(folder, "threshold_dc.data"))
+    inputs = np.unique(np.round(data["v(in)"], 9))
+    nodes = np.unique(np.round(data["v(node)"], 9))
+    if len(data["v(in)"]) != len(inputs) * len(nodes) or inputs[-1] < 0.99 * vdd or nodes[-1] < 0.99 * vdd:
+        raise ParameterError(f"threshold_dc: {len(data['v(in)'])} points for {len(inputs)} inputs and {len(nodes)} levels")
+    current = data["i(vnode)"].reshape(len(inputs), len(nodes))
+    return {"inputs": inputs.tolist(), "nodes": nodes.tolist(), "current": current.tolist(), "trip": node_trip}
+
+
+def threshold_capacitance(where, probe, trip, node_trip):
+    """The threshold node's capacitance and its coupling to the stage output: devices at the
+    restore trip plus the drawn core's wiring."""
+    folder = spice.run(where, "threshold_ac", ["cm_lut", "out_driver"], {"in_level": trip, "node_level": node_trip},
+                       netlist=probe)
+    data = read_columns(os.path.join(folder, "threshold_ac.data"))
+    node, coupled = float(data["c_node"][0]), float(data["c_input"][0])
+    if not (0 < node < 1e-12 and 0 < coupled < node):
+        raise ParameterError(f"threshold node {node:.3g} F with {coupled:.3g} F to its input")
+    netlist = where["netlist"]
+    wires = [wiring(netlist, (net,)) for net in THRESHOLD_NETS]
+    couples = [coupling(netlist, stage, net) for stage, net in zip(("fp", "fm"), THRESHOLD_NETS)]
+    return node + float(np.mean(wires)), coupled + float(np.mean(couples))
 
 
 def stage_table(where):
@@ -115,7 +210,7 @@ def stage_table(where):
     low = vdd / 2 - INPUT_SPAN
     folder = spice.run(where, "fi_table", ["fi_stage", "rail_driver"],
                        {"vin_lo": low, "vin_step": INPUT_STEP, "vin_count": count,
-                        "rail_step": RAIL_STEP, "out_step": OUT_STEP})
+                        "rail_step": RAIL_STEP, "out_step": OUT_STEP, "out_low": OUT_LOW})
     data = read_columns(os.path.join(folder, "fi_table.data"))
     inputs = low + INPUT_STEP * np.arange(count)
     rails = np.unique(np.round(data["v(rail)"], 9))
@@ -174,45 +269,83 @@ def rail_balance(table, vin, vout):
     return first_crossing(rails, np.array(excess), 0.0, rising=False)
 
 
-def node_capacitance(where, trip, rail):
-    """C_n and C_rail: device capacitance of the schematic blocks plus the drawn core's wiring."""
+def node_capacitance(where, trip, rail, probe, node_trip):
+    """C_n and C_rail: device capacitance of the schematic blocks plus the drawn core's wiring,
+    with the threshold nodes held; and the wiring between the law's nodes."""
     extra = loads(where["netlist"], "vsp", "rb")
     folder = os.path.join(where["dir"], "node_ac")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "drawn.inc"), "w") as handle:
         handle.write("* devices of the drawn core on the rail alone\n" + "\n".join(extra) + "\n")
-    folder = spice.run(where, "node_ac", ["fi_stage", "restore_inv", "rail_driver"],
-                       {"vin_level": where["vdd"] / 2, "vout_level": trip, "vrail_level": rail},
-                       netlist=os.path.join(folder, "drawn.inc"))
+    folder = spice.run(where, "node_ac", ["fi_stage", "rail_driver"],
+                       {"vin_level": where["vdd"] / 2, "vout_level": trip, "vrail_level": rail, "vnode_level": node_trip},
+                       netlist=[probe, os.path.join(folder, "drawn.inc")])
     data = read_columns(os.path.join(folder, "node_ac.data"))
     devices_stage, devices_rail = float(data["c_stage"][0]), float(data["c_rail"][0])
     if not (0 < devices_stage < 1e-12 and 0 < devices_rail < 1e-12):
         raise ParameterError(f"node capacitance {devices_stage:.3g} F and {devices_rail:.3g} F out of range")
-    stage_wiring = wiring(where["netlist"], ("fp",)) / 2 + wiring(where["netlist"], ("fm",)) / 2
+    netlist = where["netlist"]
+    stage_wiring = wiring(netlist, ("fp",)) / 2 + wiring(netlist, ("fm",)) / 2
     return {
         "c_stage": devices_stage + stage_wiring,
-        "c_rail": devices_rail + wiring(where["netlist"], ("vsp",)),
+        "c_rail": devices_rail + wiring(netlist, ("vsp",)),
         "c_stage_wiring": stage_wiring,
+        "couplings": {
+            "rail_stage": (coupling(netlist, "vsp", "fp") + coupling(netlist, "vsp", "fm")) / 2,
+            "stage_stage": coupling(netlist, "fp", "fm"),
+            "rail_rail_b": coupling(netlist, "vsp", "rail_b"),
+            "stage_rail_b": (coupling(netlist, "fp", "rail_b") + coupling(netlist, "fm", "rail_b")) / 2,
+        },
     }
 
 
-def stage_ramp(table, nodes, vdd, rail, duration, steps=400):
+def edge_charge(time, current, at, window):
+    """Charge of one edge from a holding source's current: its integral from 1 ns before the edge
+    to window after it, less the currents that flow just before and after."""
+    before = (time > at - 3e-9) & (time < at - 1e-9)
+    after = (time > at + window - 2e-9) & (time < at + window)
+    span = (time >= at - 1e-9) & (time <= at + window)
+    if not (np.any(before) and np.any(after) and np.sum(span) > 10):
+        raise ParameterError("rail_edge: too few points about an edge")
+    level_before, level_after = float(np.mean(current[before])), float(np.mean(current[after]))
+    return (float(np.trapezoid(current[span], time[span])) - level_before * 1e-9 - level_after * window)
+
+
+def rail_edges(where, rail, couplings):
+    """Charge that rail_b's falling and rising edges put on the rail and on each stage output:
+    devices from a transient of the blocks with those nodes held, plus the drawn core's wiring.
+    The outputs sit at vss at the falling edge and at the rail at the rising edge."""
+    vdd, fall_at, rise_at, window = where["vdd"], 20e-9, 60e-9, 5e-9
+    folder = spice.run(where, "rail_edge", ["fi_stage", "rail_driver", "restore_inv"],
+                       {"rail_level": rail, "out_level": rail, "fall_at": fall_at, "rise_at": rise_at, "window": window})
+    data = read_columns(os.path.join(folder, "rail_edge.data"))
+    time = data["time"]
+    edges = {}
+    for name, at, swing in (("fall", fall_at, -vdd), ("rise", rise_at, vdd)):
+        stage = (edge_charge(time, data["i(vfp)"], at, window) + edge_charge(time, data["i(vfm)"], at, window)) / 2
+        edges[name] = {"rail": edge_charge(time, data["i(vsp)"], at, window) + couplings["rail_rail_b"] * swing,
+                       "stage": stage + couplings["stage_rail_b"] * swing}
+    if not (edges["fall"]["rail"] < 0 < edges["rise"]["rail"]):
+        raise ParameterError(f"rail_b's edges put {edges['fall']['rail']:.3g} C and {edges['rise']['rail']:.3g} C "
+                             "on the rail: not against the edge's sign")
+    return edges
+
+
+def stage_ramp(law, vdd, rail, duration, steps=400):
     """(time, level) of a stage output in a rising phase at mid-supply, both inputs equal.
 
-    The law's own integration of the stage table, so that the charge bench's restore stages
-    see the ramp that the stages make, slowing as the outputs near the rail.
+    The law's own integration, so that the charge bench's restore stages see the ramp that the
+    stages make, slowing as the outputs near the rail.
     """
-    stages = digota_model.Stages(table)
-    capacitance = {"c_stage": nodes["c_stage"], "c_rail": nodes["c_rail"]}
-    state = np.array([[rail], [0.0], [0.0]])
+    state = law.edge("fall", np.array([[rail], [0.0], [0.0], [vdd], [vdd]]))
     inputs = np.array([vdd / 2])
     step = duration / steps
-    points = [(0.0, 0.0)]
+    points = [(0.0, float(state[digota_model.OUT_P, 0]))]
     for number in range(steps):
-        slope = digota_model.derivatives(stages, capacitance, "rise", inputs, inputs, state)
+        slope = law.derivatives("rise", inputs, inputs, state)
         guess = state + step * slope
-        state = state + step / 2 * (slope + digota_model.derivatives(stages, capacitance, "rise", inputs, inputs, guess))
-        points.append(((number + 1) * step, float(state[1, 0])))
+        state = state + step / 2 * (slope + law.derivatives("rise", inputs, inputs, guess))
+        points.append(((number + 1) * step, float(state[digota_model.OUT_P, 0])))
     return points
 
 
@@ -237,30 +370,35 @@ def stimulus(path, ramp, fall_slope, widths, crossing):
     return cycles, time
 
 
-def phase_chain(where, trip, slopes, crossing, driver, drive, ramp):
-    """Phase delays and charge per pulse through restore_inv, cm_lut and out_driver."""
+def phase_chain(where, node_trip, slopes, crossing, driver, drive, ramp):
+    """Phase delays, charge per pulse and the pulse at p and m through restore_inv, cm_lut and
+    out_driver with the drawn core's wiring, each delay from the later threshold node's crossing."""
     vdd = where["vdd"]
     widths = [0.0] + [sign * share * crossing for share in WIDTHS for sign in (1, -1)]
     folder = os.path.join(where["dir"], "phase_chain")
     os.makedirs(folder, exist_ok=True)
     cycles, stop = stimulus(os.path.join(folder, "stimulus.inc"), ramp, slopes[1], widths, crossing)
-    netlist = where["netlist"]
+    wires = os.path.join(folder, "wiring.inc")
+    drawn_wiring(where["netlist"], wires, ("fp", "fm", "p", "m", "rail_b", "vsp", "vsn", "vdd", "out"))
     folder = spice.run(where, "phase_chain", ["restore_inv", "cm_lut", "rail_driver", "out_driver"],
-                       {"tstop": stop, "tmax": min(crossing / 500, vdd / slopes[1] / 5),
-                        "cp": wiring(netlist, ("p",)), "cm": wiring(netlist, ("m",)), "cb": wiring(netlist, ("rail_b",))})
+                       {"tstop": stop, "tmax": min(crossing / 500, vdd / slopes[1] / 5)}, netlist=wires)
     data = read_columns(os.path.join(folder, "phase_chain.data"))
     time = data["time"]
-    ends, starts, charges, records = [], [], [], {1: [], -1: []}
+    ends, starts, charges, restored, records = [], [], [], [], {1: [], -1: []}
     outs = np.array(driver["outs"])
     idle = {state: float(np.interp(vdd / 2, outs, driver[state])) for state in ("wait", "done", "reset")}
     for begin, finish, width in cycles:
         window = (time >= begin) & (time <= finish)
-        t, fp, fm, rail = time[window], data["v(fp)"][window], data["v(fm)"][window], data["v(rail_b)"][window]
-        lag_up = max(first_crossing(t, fp, trip, True), first_crossing(t, fm, trip, True))
+        t, rail = time[window], data["v(rail_b)"][window]
+        nodes = [data[f"v({name}.n1)"][window] for name in ("xrp", "xrm")]
+        lag_up = max(first_crossing(t, node, node_trip, False) for node in nodes)
         rail_up = first_crossing(t, rail, vdd / 2, True)
         ends.append(rail_up - lag_up)
+        # the pulse that the restore chain hands on, t_P - t_M at p and m
+        restored.append((width, first_crossing(t, data["v(p)"][window], vdd / 2, False)
+                         - first_crossing(t, data["v(m)"][window], vdd / 2, False)))
         later = t > rail_up
-        lag_down = max(first_crossing(t[later], fp[later], trip, False), first_crossing(t[later], fm[later], trip, False))
+        lag_down = max(first_crossing(t[later], node[later], node_trip, True) for node in nodes)
         after = t > lag_down
         starts.append(first_crossing(t[after], rail[after], vdd / 2, False) - lag_down)
         # the idle driver's leakage over this cycle's stretches, which the model adds from their durations
@@ -283,8 +421,10 @@ def phase_chain(where, trip, slopes, crossing, driver, drive, ramp):
         delay = float(np.mean([width - charge / current for width, charge in long_half]))
         pulses[name] = {"widths": [w for w, _ in found], "charges": [q for _, q in found],
                         "current": current, "delay": delay}
+    restored.sort()
     return {"end_delay": float(np.mean(ends)), "start_delay": float(np.mean(starts)),
-            "zero_charge": zero, "pulses": pulses}
+            "zero_charge": zero, "pulses": pulses,
+            "restore": {"widths": [w for w, _ in restored], "restored": [r for _, r in restored]}}
 
 
 def band_integral(frequency, density, low, high):
@@ -310,13 +450,17 @@ def noise(where, trip, trip_first, slope):
 def measure(where):
     """Every model parameter at the corner, from the block benches."""
     vdd = where["vdd"]
-    trip, trip_first = trip_point(where)
+    trip, trip_first, node_trip = trip_point(where)
     if not 0.1 * vdd < trip < 0.9 * vdd:
         raise ParameterError(f"restore trip {trip:.4g} V outside the supply's middle")
+    probe = restore_probe(where)
     table = stage_table(where)
+    threshold = threshold_table(where, probe, node_trip)
     driver = driver_table(where)
     rail = rail_balance(table, vdd / 2, trip)
-    nodes = node_capacitance(where, trip, rail)
+    nodes = node_capacitance(where, trip, rail, probe, node_trip)
+    nodes["c_threshold"], nodes["couplings"]["stage_threshold"] = threshold_capacitance(where, probe, trip, node_trip)
+    edges = rail_edges(where, rail, nodes["couplings"])
     stage_current = interpolate(table, "rise_out", vdd / 2, rail, trip)
     reset_current = -interpolate(table, "reset_out", vdd / 2, rail, trip)
     if stage_current <= 0 or reset_current <= 0:
@@ -325,11 +469,13 @@ def measure(where):
     crossing = trip / slopes[0]
     outs = np.array(driver["outs"])
     drive = {"up": float(np.interp(vdd / 2, outs, driver["up"])), "down": float(np.interp(vdd / 2, outs, driver["down"]))}
-    ramp = stage_ramp(table, nodes, vdd, rail, 3 * crossing)
-    chain = phase_chain(where, trip, slopes, crossing, driver, drive, ramp)
+    law = digota_model.Law({**nodes, "table": table, "threshold": threshold, "edges": edges})
+    ramp = stage_ramp(law, vdd, rail, 3 * crossing)
+    chain = phase_chain(where, node_trip, slopes, crossing, driver, drive, ramp)
     return {
         "corner": where["name"], "vdd": vdd, "trip": trip, "rail_balance": rail,
-        "c_load": 10e-12, **nodes, "table": table, "driver": driver, "chain": chain,
+        "c_load": 10e-12, **nodes, "table": table, "threshold": threshold, "edges": edges,
+        "driver": driver, "chain": chain,
         "noise": noise(where, trip, trip_first, slopes[0]), "rise_slope": slopes[0],
     }
 

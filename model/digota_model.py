@@ -24,7 +24,12 @@ LONGEST = 20
 # the two stage outputs must leave a reset within this of each other, or the phase carries a lead
 RESET_SPREAD = 1e-3
 
-KEYS = ("vdd", "trip", "c_load", "c_stage", "c_rail", "table", "driver", "chain", "noise", "rise_slope")
+KEYS = ("vdd", "trip", "c_load", "c_stage", "c_rail", "c_threshold", "couplings", "edges", "table", "threshold",
+        "driver", "chain", "noise", "rise_slope")
+
+# the law's nodes, in the order of its state: the shared rail, the stage outputs, the restore
+# threshold stages' nodes
+RAIL, OUT_P, OUT_M, NODE_P, NODE_M = range(5)
 
 
 class ParameterError(Exception):
@@ -42,6 +47,13 @@ def load(path):
     if missing:
         raise ParameterError(f"{path}: no {', '.join(missing)}")
     return parameters
+
+
+def grid_index(axis, value):
+    """Lower grid index and the share towards the next, for linear interpolation on axis."""
+    position = np.interp(value, axis, np.arange(len(axis)))
+    low = np.minimum(position.astype(int), len(axis) - 2)
+    return low, position - low
 
 
 class Stages:
@@ -62,16 +74,11 @@ class Stages:
         if min(shape) < 2 or any(len(tail) != shape[1] for tail in self.tail.values()):
             raise ParameterError(f"stage table of shape {shape} does not match its tail")
 
-    def index(self, axis, value):
-        position = np.interp(value, axis, np.arange(len(axis)))
-        low = np.minimum(position.astype(int), len(axis) - 2)
-        return low, position - low
-
     def current(self, phase, vin, vrail, vout):
         """(current into the stage output, current drawn from the rail), each an array over lanes."""
-        i, fi = self.index(self.inputs, vin)
-        j, fj = self.index(self.rails, vrail)
-        k, fk = self.index(self.outs, vout)
+        i, fi = grid_index(self.inputs, vin)
+        j, fj = grid_index(self.rails, vrail)
+        k, fk = grid_index(self.outs, vout)
         found = []
         for name in (f"{phase}_out", f"{phase}_rail"):
             grid = self.grids[name]
@@ -87,16 +94,74 @@ class Stages:
         return np.interp(vrail, self.rails, self.tail[phase])
 
 
-def derivatives(stages, parameters, phase, vinp, vinm, state):
-    """C dv/dt of the shared rail and both stage outputs: C_rail dv/dt = I_tail - I_P - I_M."""
-    vsp, fp, fm = state
-    out_p, draw_p = stages.current(phase, vinp, vsp, fp)
-    out_m, draw_m = stages.current(phase, vinm, vsp, fm)
-    rail = (stages.tail_current(phase, vsp) - draw_p - draw_m) / parameters["c_rail"]
-    return np.array([rail, out_p / parameters["c_stage"], out_m / parameters["c_stage"]])
+class Threshold:
+    """The restore threshold stage: current into its node from a DC table, bilinear in (input, node)."""
+
+    def __init__(self, table):
+        try:
+            self.inputs, self.nodes = (np.array(table[key], float) for key in ("inputs", "nodes"))
+            self.grid = np.array(table["current"], float).reshape(len(self.inputs), len(self.nodes))
+            self.trip = float(table["trip"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ParameterError(f"threshold table: {error}") from error
+        if min(self.grid.shape) < 2:
+            raise ParameterError(f"threshold table of shape {self.grid.shape}")
+
+    def current(self, vin, vnode):
+        i, fi = grid_index(self.inputs, vin)
+        k, fk = grid_index(self.nodes, vnode)
+        grid = self.grid
+        return ((1 - fi) * ((1 - fk) * grid[i, k] + fk * grid[i, k + 1])
+                + fi * ((1 - fk) * grid[i + 1, k] + fk * grid[i + 1, k + 1]))
 
 
-def integrate(stages, parameters, phase, vinp, vinm, state, step, finished):
+def capacitance(parameters):
+    """Maxwell capacitance matrix of the law's nodes: each node's total on the diagonal, less
+    each coupling between two of them off it."""
+    couplings = parameters["couplings"]
+    matrix = np.diag([parameters["c_rail"], parameters["c_stage"], parameters["c_stage"],
+                      parameters["c_threshold"], parameters["c_threshold"]])
+    for a, b, name in ((RAIL, OUT_P, "rail_stage"), (RAIL, OUT_M, "rail_stage"), (OUT_P, OUT_M, "stage_stage"),
+                       (OUT_P, NODE_P, "stage_threshold"), (OUT_M, NODE_M, "stage_threshold")):
+        matrix[a, b] = matrix[b, a] = -couplings[name]
+    # a node's total holds its couplings: the rest goes to nodes that the law holds
+    held = np.diag(matrix) - np.sum(np.abs(matrix - np.diag(np.diag(matrix))), axis=1)
+    if np.any(held < 0):
+        raise ParameterError(f"a node's couplings exceed its capacitance: {matrix.tolist()}")
+    return matrix
+
+
+class Law:
+    """C dv/dt = I(v) on the rail, the stage outputs and the threshold nodes."""
+
+    def __init__(self, parameters):
+        self.stages = Stages(parameters["table"])
+        self.threshold = Threshold(parameters["threshold"])
+        try:
+            self.inverse = np.linalg.inv(capacitance(parameters))
+            edges = parameters["edges"]
+            # rail_b's edges move every node at once: the charge that each puts on the rail and
+            # on each stage output, through the capacitance matrix
+            self.steps = {name: self.inverse @ np.array([edges[name]["rail"], edges[name]["stage"],
+                                                         edges[name]["stage"], 0.0, 0.0])
+                          for name in ("fall", "rise")}
+        except (KeyError, TypeError, np.linalg.LinAlgError) as error:
+            raise ParameterError(f"capacitances: {error}") from error
+
+    def derivatives(self, phase, vinp, vinm, state):
+        vsp, fp, fm, np_, nm = state
+        out_p, draw_p = self.stages.current(phase, vinp, vsp, fp)
+        out_m, draw_m = self.stages.current(phase, vinm, vsp, fm)
+        currents = np.array([self.stages.tail_current(phase, vsp) - draw_p - draw_m, out_p, out_m,
+                             self.threshold.current(fp, np_), self.threshold.current(fm, nm)])
+        return self.inverse @ currents
+
+    def edge(self, name, state):
+        """The state just after rail_b falls (start of a rising phase) or rises (start of a reset)."""
+        return state + self.steps[name][:, None]
+
+
+def integrate(law, phase, vinp, vinm, state, step, finished):
     """Heun steps on every lane until finished(time, state, old, step) says each lane is done.
 
     finished returns a mask of lanes that end in this step; those keep their state and time, and
@@ -108,10 +173,10 @@ def integrate(stages, parameters, phase, vinp, vinm, state, step, finished):
     while np.any(running):
         live = np.nonzero(running)[0]
         now, inp, inm = state[:, live], vinp[live], vinm[live]
-        slope = derivatives(stages, parameters, phase, inp, inm, now)
+        slope = law.derivatives(phase, inp, inm, now)
         guess = now + step * slope
         new = state.copy()
-        new[:, live] = now + step / 2 * (slope + derivatives(stages, parameters, phase, inp, inm, guess))
+        new[:, live] = now + step / 2 * (slope + law.derivatives(phase, inp, inm, guess))
         old, state = state, new
         time = time + step * running
         running &= ~finished(time, state, old, step)
@@ -119,22 +184,22 @@ def integrate(stages, parameters, phase, vinp, vinm, state, step, finished):
 
 
 class Crossings:
-    """Times at which both stage outputs are first past the restore trip, interpolated within a step.
+    """Times at which both threshold nodes are first past their trip, interpolated within a step.
 
-    A stage already past the trip when the phase starts counts from the phase's start.
+    A node already past the trip when the phase starts counts from the phase's start.
     """
 
-    def __init__(self, state, trip, rising):
-        self.trip, self.rising = trip, rising
+    def __init__(self, state, trip, falling):
+        self.trip, self.falling = trip, falling
         self.times = np.full((2, state.shape[1]), np.nan)
-        for row, node in ((0, 1), (1, 2)):
+        for row, node in ((0, NODE_P), (1, NODE_M)):
             self.times[row, self.past(state[node])] = 0.0
 
     def past(self, value):
-        return value > self.trip if self.rising else value < self.trip
+        return value < self.trip if self.falling else value > self.trip
 
     def update(self, time, state, old, step):
-        for row, node in ((0, 1), (1, 2)):
+        for row, node in ((0, NODE_P), (1, NODE_M)):
             now, before = state[node], old[node]
             fresh = self.past(now) & np.isnan(self.times[row])
             share = (self.trip - before[fresh]) / (now[fresh] - before[fresh])
@@ -145,18 +210,20 @@ class Crossings:
 class PhaseMap:
     """One limit cycle of the law, integrated on a grid of (vinm, vinp - vinm, rail at the start).
 
-    Rising phase: the rail pfet feeds the shared rail, the stages ramp from the reset level, each
-    crosses the restore trip, and the phase ends end_delay after the later crossing. Reset phase:
-    the rail floats, the reset devices pull both outputs down, and the next rising phase starts
-    start_delay after the later output falls back through the trip. The stage outputs at the end
-    of a reset must not depend on where they started (no lead carried); the rail does, and is the
-    state that the map carries from cycle to cycle.
+    Rising phase: rail_b's falling edge moves every node, the rail pfet feeds the shared rail,
+    the stages ramp from the reset level, each threshold node falls through its trip as its
+    stage output drives it, and the phase ends end_delay after the later one. Reset phase:
+    rail_b's rising edge moves every node, the rail floats, the reset devices pull both outputs
+    down, and the next rising phase starts start_delay after the later threshold node is back up
+    through its trip. The stage outputs and threshold nodes at the end of a reset must not
+    depend on where they started (no lead carried); the rail does, and is the state that the
+    map carries from cycle to cycle.
     """
 
     def __init__(self, parameters):
         self.parameters = parameters
-        self.stages = Stages(parameters["table"])
-        chain = parameters["chain"]
+        self.law = Law(parameters)
+        self.stages = self.law.stages
         vdd, trip = parameters["vdd"], parameters["trip"]
         inputs = self.stages.inputs
         crossing = trip / parameters["rise_slope"]
@@ -167,14 +234,16 @@ class PhaseMap:
         inside = (vinp >= inputs[0]) & (vinp <= inputs[-1])
         vinm, vinp, vsp = vinm[inside], vinp[inside], vsp[inside]
 
-        # two cycles from every grid point: the first from outputs at vss, the second from where
-        # the first reset left them; the reset must forget its start, so both end alike
-        first = self.one_cycle(vinp, vinm, vsp, np.zeros_like(vsp), np.zeros_like(vsp), crossing)
-        second = self.one_cycle(vinp, vinm, vsp, first["end"][1], first["end"][2], crossing)
+        # two cycles from every grid point: the first from outputs at vss and threshold nodes at
+        # vdd, the second from where the first reset left them; the reset must forget its start,
+        # so both end alike
+        low, high = np.zeros_like(vsp), np.full_like(vsp, vdd)
+        first = self.one_cycle(vinp, vinm, np.array([vsp, low, low, high, high]), crossing)
+        second = self.one_cycle(vinp, vinm, np.array([vsp] + list(first["end"][1:])), crossing)
         valid = first["valid"] & second["valid"]
         lead = np.max(np.abs(second["end"][1:, valid] - first["end"][1:, valid]))
         if lead > RESET_SPREAD:
-            raise ParameterError(f"stage outputs leave the reset {1e3 * lead:.3g} mV off the previous cycle's level: "
+            raise ParameterError(f"stage nodes leave the reset {1e3 * lead:.3g} mV off the previous cycle's level: "
                                  "the phase carries a lead")
         rising, length, reset, end = (second[key] for key in ("crossings", "length", "reset", "end"))
 
@@ -185,7 +254,7 @@ class PhaseMap:
             full[inside] = np.where(valid, values, np.nan)
             return full.reshape(shape)
 
-        self.floor = float(np.mean(end[1:, valid]))
+        self.floor = float(np.mean(end[OUT_P:OUT_M + 1, valid]))
         self.axes = (inputs, np.array(DIFFERENCES), np.array(RAIL_SHARES))
         self.figures = {
             "dt": gridded(rising.times[0] - rising.times[1]),
@@ -197,32 +266,33 @@ class PhaseMap:
         }
         self.crossing = float(np.nanmean(self.cycle(vdd / 2, 0.0, self.rail_fixed_point(vdd / 2, 0.0))["first"]))
 
-    def one_cycle(self, vinp, vinm, vsp, fp, fm, crossing):
+    def one_cycle(self, vinp, vinm, state, crossing):
         """A rising phase and the reset after it, on every lane, from the given start."""
-        parameters, chain, trip = self.parameters, self.parameters["chain"], self.parameters["trip"]
+        chain, law = self.parameters["chain"], self.law
+        trip = law.threshold.trip
 
-        # rising phase: ends end_delay after the later restore crossing
-        state = np.array([vsp, fp, fm])
-        rising = Crossings(state, trip, rising=True)
+        # rising phase: ends end_delay after the later threshold node falls through its trip
+        state = law.edge("fall", state)
+        rising = Crossings(state, trip, falling=True)
 
         def risen(time, state, old, step):
             late = rising.update(time, state, old, step)
             return (~np.isnan(late) & (time >= late + chain["end_delay"])) | (time > LONGEST * crossing)
 
-        length, state = integrate(self.stages, parameters, "rise", vinp, vinm, state, crossing / RISING_STEPS, risen)
+        length, state = integrate(law, "rise", vinp, vinm, state, crossing / RISING_STEPS, risen)
         crossed = ~np.any(np.isnan(rising.times), axis=0)
 
-        # reset phase: ends start_delay after the later output is back below the trip
-        falling = Crossings(state, trip, rising=False)
+        # reset phase: ends start_delay after the later threshold node is back above its trip
+        state = law.edge("rise", state)
+        resetting = Crossings(state, trip, falling=False)
 
         def reset_done(time, state, old, step):
-            late = falling.update(time, state, old, step)
+            late = resetting.update(time, state, old, step)
             return (~np.isnan(late) & (time >= late + chain["start_delay"])) | (time > LONGEST * crossing)
 
-        fall = trip / (self.reset_slope(vinm, vsp) + 1e-30)
-        reset, end = integrate(self.stages, parameters, "reset", vinp, vinm, state,
-                               float(np.median(fall)) / RESET_STEPS, reset_done)
-        fell = ~np.any(np.isnan(falling.times), axis=0)
+        fall = self.parameters["trip"] / (self.reset_slope(vinm, state[RAIL]) + 1e-30)
+        reset, end = integrate(law, "reset", vinp, vinm, state, float(np.median(fall)) / RESET_STEPS, reset_done)
+        fell = ~np.any(np.isnan(resetting.times), axis=0)
         return {"crossings": rising, "length": length, "reset": reset, "end": end, "valid": crossed & fell}
 
     def reset_slope(self, vinm, vsp):
@@ -365,9 +435,23 @@ def open_loop_gain(follower, step=0.5e-3, swing=0.02):
     return {"gain": transconductance / conductance, "balance": balance, "gm": transconductance, "go": conductance}
 
 
+def restored(parameters, dt):
+    """The pulse t_P - t_M at p and m for threshold nodes that cross dt apart: the restore
+    chain's transfer on the charge bench, where p's fall pulls m through their wiring."""
+    try:
+        record = parameters["chain"]["restore"]
+        widths, found = np.array(record["widths"], float), np.array(record["restored"], float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParameterError(f"restore transfer: {error}") from error
+    if len(widths) < 3 or not np.all(np.diff(widths) > 0) or not widths[0] <= dt <= widths[-1]:
+        raise ParameterError(f"restore transfer of {len(widths)} widths does not hold {dt:.3g} s")
+    return float(np.interp(dt, widths, found))
+
+
 def held_width(phase_map, vinm, difference):
-    """Signed pulse width t_P - t_M of a held input, the rail at its fixed point there."""
-    return phase_map.cycle(vinm, difference, phase_map.rail_fixed_point(vinm, difference))["dt"]
+    """Signed pulse width t_P - t_M at p and m of a held input, the rail at its fixed point there."""
+    dt = phase_map.cycle(vinm, difference, phase_map.rail_fixed_point(vinm, difference))["dt"]
+    return restored(phase_map.parameters, dt)
 
 
 def pulse_per_volt(follower, step=0.5e-3):

@@ -33,7 +33,8 @@ def corner():
 def run(where, deck, cells, params=None, netlist=None, minutes=20, may_fail=()):
     """Run model/decks/DECK.sp with the corner's header and the given schematic cells.
 
-    Errors of the measures named in may_fail (a probe that grows until it finds its edges) are
+    netlist is one file or a list of files to include after the cells. Errors of the measures
+    named in may_fail (a probe that grows until it finds its edges) are
     expected. The wrapper holds the title, the header, the cells and any .param lines ahead of the deck, so
     the deck's own .param defaults give way to them. Returns the folder the deck wrote into.
     """
@@ -41,8 +42,8 @@ def run(where, deck, cells, params=None, netlist=None, minutes=20, may_fail=()):
     os.makedirs(folder, exist_ok=True)
     lines = [f"* model block bench {deck}", f".include {where['header']}"]
     lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in cells]
-    if netlist:
-        lines.append(f".include {netlist}")
+    for include in ([netlist] if isinstance(netlist, str) else netlist or []):
+        lines.append(f".include {include}")
     with open(os.path.join(DECKS, deck + ".sp")) as handle:
         body = handle.read().splitlines()[1:]
     defaults = {}

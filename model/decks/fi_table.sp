@@ -1,14 +1,15 @@
 * fi_stage and rail_driver DC tables
-* The runner sets vin_lo, vin_step, vin_count and the rail and output steps. The stage
+* The runner sets vin_lo, vin_step, vin_count, the rail and output steps and the lowest output. The stage
 * terminals each have a sense source; vsn sits at vss, so the table's stage current is the
 * pfets' current less that of the nfet at its largest.
-.param vin_lo={vdd/2} vin_step=10m vin_count=1 rail_step=5m out_step=10m
+.param vin_lo={vdd/2} vin_step=10m vin_count=1 rail_step=5m out_step=10m out_low=0
 .csparam supply={vdd}
 .csparam vlo={vin_lo}
 .csparam vstep={vin_step}
 .csparam count={vin_count}
 .csparam rstep={rail_step}
 .csparam ostep={out_step}
+.csparam olow={out_low}
 
 * supply and swept levels
 vdd vdd 0 {vdd}
@@ -41,7 +42,7 @@ let k = 0
 while k < count
   let level = vlo + k * vstep
   alter vin dc = $&level
-  dc vrail 0 $&supply $&rstep vout 0 $&supply $&ostep
+  dc vrail 0 $&supply $&rstep vout $&olow $&supply $&ostep
   let vin_level = 0 * v(rail) + level
   wrdata fi_table.data vin_level v(rail) v(outn) i(vrise_out) i(vrise_rail) i(vreset_out) i(vreset_rail) i(vtail_on) i(vtail_off)
   destroy

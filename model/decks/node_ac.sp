@@ -1,7 +1,9 @@
 * stage output and rail node capacitance at the rising-phase operating point
 * Each node is held at its level through a 1 MH inductor, so at 1 MHz it sees only its AC
-* current source. The runner sets the levels and any devices that the drawn core adds.
-.param vin_level={vdd/2} vout_level={vdd/2} vrail_level={vdd} fstart=1e6
+* current source. The runner sets the levels and any devices that the drawn core adds. The
+* restore threshold stages' nodes are held by sources: the law carries them as nodes of their
+* own, coupled to the stage outputs.
+.param vin_level={vdd/2} vout_level={vdd/2} vrail_level={vdd} vnode_level={vdd/2} fstart=1e6
 .csparam fstart_cs={fstart}
 
 * supply, inputs, gates
@@ -17,8 +19,10 @@ vra ra_b 0 {vrail_level}
 lra ra_b ra 1e6
 xpa in fa ra na 0 vdd 0 fi_stage
 xma in ma ra na 0 vdd 0 fi_stage
-xrpa fa pa vdd 0 restore_inv
-xrma ma mma vdd 0 restore_inv
+xrpa fa pa vdd 0 npa restore_probe
+xrma ma mma vdd 0 nma restore_probe
+vnpa npa 0 {vnode_level}
+vnma nma 0 {vnode_level}
 xta 0 ra na vdd 0 rail_driver
 ifa 0 fa dc 0 ac 1
 
@@ -31,8 +35,10 @@ vrb rb_b 0 {vrail_level}
 lrb rb_b rb 1e6
 xpb in fb rb nb 0 vdd 0 fi_stage
 xmb in mb rb nb 0 vdd 0 fi_stage
-xrpb fb pb vdd 0 restore_inv
-xrmb mb mmb vdd 0 restore_inv
+xrpb fb pb vdd 0 npb restore_probe
+xrmb mb mmb vdd 0 nmb restore_probe
+vnpb npb 0 {vnode_level}
+vnmb nmb 0 {vnode_level}
 xtb 0 rb nb vdd 0 rail_driver
 irb 0 rb dc 0 ac 1
 

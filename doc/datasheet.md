@@ -191,37 +191,45 @@ extracted core (build/sweeps), with the run named in each section.
 
 ## Model
 
-model/digota_model.py is the switching law in discrete time. Per limit cycle the rail pfet feeds
-the shared rail, whose level carries from phase to phase, and the two stages ramp from the reset
-level with currents from DC tables of fi_stage against input, rail and output. Each stage crosses
-the restore trip, and the difference of the crossings is a pulse whose charge Q(dt) goes to the
-10 pF load, up and down each on its own measured charge curve, which holds the down pulses' late
-start. The rising phase ends a measured look-up delay after the later crossing, and the reset
-pulls both outputs down until the next phase starts. The idle driver's leakage is added between
-pulses. Every parameter comes from block benches of the cells at the corner (model/blocks.py,
-decks in model/decks/), with the wiring capacitance of the drawn core read from its extracted
-netlist.
+model/digota_model.py is the switching law in discrete time. Its state is the shared rail, both
+stage outputs and both restore threshold nodes, and within a phase C dv/dt = I(v): C is the
+capacitance matrix of those nodes (each node's total, less its couplings to the others, the
+wiring from the extracted netlist), the stage currents come from DC tables of fi_stage against
+input, rail and output, and each threshold node's current from a DC table of restore_inv's first
+stage against its input and its own level. rail_b's edges move every node by the charge that they
+put on the rail and the outputs. A stage has crossed when its threshold node falls through the
+level at which the restore output switches, and the difference of the crossings, through the
+restore chain's transfer to p and m, is a pulse whose charge Q(dt) goes to the 10 pF load, up and
+down each on its own measured charge curve, which holds the down pulses' late start. The rising
+phase ends a measured look-up delay after the later crossing, and the reset pulls both outputs
+down until both threshold nodes are back up and a measured delay has passed. The idle driver's
+leakage is added between pulses. Every parameter comes from block benches of the cells at the
+corner (model/blocks.py, decks in model/decks/); the charge bench carries every wiring capacitor
+of the drawn core onto its blocks' nodes.
 
 `signoff sim signoff/digota.toml model --corner C` runs the blocks, the model, and the
-transistor follower's 10 mV step on the extracted core for comparison, in under 4 minutes a
-corner. Figures from the model bench at tt and ss_cold in the whole run (model unless named
-transistors):
+transistor follower's 10 mV step on the extracted core for comparison, in about 4 minutes a
+corner. Figures from the model bench (runs build/a3_model_tt and build/a3_model_ss_cold; model
+unless named transistors):
 
 | figure | tt | ss_cold |
 |---|---|---|
-| THD, 100 mVpp at 100 Hz, % | 0.128 | 1.47 |
-| open-loop DC gain, dB | 64.3 | 71.5 |
-| bandwidth, 10 mV step, kHz | 71.7 | 7.10 |
+| THD, 100 mVpp at 100 Hz, % | 0.160 | 2.30 |
+| open-loop DC gain, dB | 62.8 | 67.2 |
+| bandwidth, 10 mV step, kHz | 67.7 | 5.55 |
 | bandwidth, transistors (extracted core), kHz | 82.5 | 7.86 |
-| bandwidth error, % | 13.1 | 9.6 |
-| slew rise / fall, V/ms | 30.8 / 21.5 | 2.39 / 3.27 |
-| pulse width per mV at mid-supply, ns | 6.56 | 160 |
-| limit cycle, kHz | 1266 | 64.6 |
-| input-referred noise, 1 Hz to 5 kHz, uV rms | 30.1 | 133 |
+| bandwidth error, % | 18.0 | 29.4 |
+| slew rise / fall, V/ms | 33.6 / 17.7 | none (does not settle at mid-supply + 100 mV) |
+| pulse width per mV at mid-supply, ns | 6.33 | 190 |
+| limit cycle, kHz | 992 | 50.7 |
+| input-referred noise, 1 Hz to 5 kHz, uV rms | 31.0 | 121 |
 
-At tt the model's limit cycle runs at 1.27 MHz against about 0.86 MHz on the transistors (the
-step deck's probe), and its bandwidth agrees within 13 %. The model's falling slew at ss_cold,
-3.27 V/ms, is above the transistors' 2.18 V/ms (slew bench). Neither difference is explained yet.
+At tt the model's limit cycle runs at 0.99 MHz against about 0.86 MHz on the transistors (the
+step deck's probe), and its bandwidth agrees within 18 %. At ss, 0 C the model's THD, 2.30 %,
+sits beside the transistors' 2.29 % and misses the specification's 2 %; its down pulses start
+1.19 us late on the charge bench, against 1.34 us on the extracted core's pulse bench. There
+the model follower does not settle with its input at mid-supply + 100 mV, where its pulse gain
+is about 720 ns/mV, so it gives no slew figure.
 
 The design review's R4 test is the pulse_gain bench (model/pulse_gain.py, `signoff sim
 signoff/digota.toml pulse_gain --corner C`, about 4.5 minutes a corner). It holds out at
@@ -230,26 +238,25 @@ mid-supply and +-50 mV, and reads the pulse width per mV at p and m on the extra
 the model's at the same inputs, each with the rail at its fixed point. It then adds a
 sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the netlist,
 which the model sees only through that netlist, and runs both again. Figures in ns/mV (runs
-build/pg_tt and build/pg_ss_cold of the bench):
+build/a3_pg_tt and build/a3_pg_ss_cold of the bench):
 
 | figure | tt | ss_cold |
 |---|---|---|
 | transistors, mid-supply / +50 mV / -50 mV | 6.39 / 9.41 / 4.40 | 218 / 381 / 161 |
-| model | 6.55 / 8.40 / 5.74 | 160 / 255 / 134 |
-| worst error, % (25 allowed) | 30.6 | 33.2 |
-| C_rail of the model, plain / doubled, fF | 117.2 / 234.2 | 49.7 / 99.5 |
-| kit capacitor, um | 7.5 x 7.5 | 4.48 x 4.48 |
-| transistors, rail doubled | 7.23 / 10.01 / 5.47 | 224 / 382 / 169 |
-| model, rail doubled | 6.93 / 8.82 / 6.11 | 164 / 257 / 139 |
-| worst error, rail doubled, % | 11.8 | 32.8 |
-| shift with the rail doubled, transistors, % | 13.2 / 6.3 / 24.3 | 2.5 / 0.3 / 5.4 |
-| shift with the rail doubled, model, % | 5.9 / 5.0 / 6.4 | 2.6 / 0.9 / 3.8 |
-| worst shift difference, points (10 allowed) | 17.9 | 1.6 |
+| model | 6.52 / 8.76 / 5.24 | 192 / 324 / 149 |
+| worst error, % (25 allowed) | 19.1 | 14.9 |
+| C_rail of the model, plain / doubled, fF | 128.9 / 257.8 | 49.7 / 99.5 |
+| kit capacitor, um | 7.88 x 7.88 | 4.48 x 4.48 |
+| transistors, rail doubled | 7.32 / 10.07 / 5.57 | 224 / 382 / 169 |
+| model, rail doubled | 7.24 / 9.38 / 6.12 | 197 / 328 / 158 |
+| worst error, rail doubled, % | 9.9 | 14.3 |
+| shift with the rail doubled, transistors, % | 14.5 / 7.0 / 26.6 | 2.5 / 0.3 / 5.4 |
+| shift with the rail doubled, model, % | 11.0 / 7.0 / 16.8 | 3.0 / 1.0 / 5.9 |
+| worst shift difference, points (10 allowed) | 9.8 | 0.7 |
 
-The model misses the transistors by more than the specification's 25 % at both corners, and at
-tt it follows only a third of the transistors' shift with the rail. The causes found at tt are
-in doc/failures.md: the restore stage switches some 280 ns past its DC trip, and the rail starts
-each rising phase 53 mV lower on the transistors than in the model.
+The model now follows the transistors within the specification's 25 % at both corners, with the
+rail doubled too, and its shift with the rail within 10 points. Its largest miss is at
+mid-supply - 50 mV at tt, where the restore chain shrinks the pulse by 0.81 on the transistors.
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. .noise of the input pair at its rising-phase operating point, averaged over

@@ -327,7 +327,7 @@ the extracted core's pulse bench. A narrower dead band in the model is the first
 pull-down's dependence on the output level within a pulse and the rail near the top of the window,
 where stability_phases fails, are the others. Not analysed further.
 
-## Model: pulse per mV off the transistors at mid-supply - 50 mV and with the rail doubled (open)
+## Model: pulse per mV off the transistors at mid-supply - 50 mV and with the rail doubled
 The pulse_gain bench (design review R4) at tt, run build/pg_tt: the open-loop pulse width per mV,
 read at p and m with out held, is 6.39, 9.41 and 4.40 ns/mV on the extracted core at mid-supply,
 +50 mV and -50 mV, against the model's 6.55, 8.40 and 5.74 (error 30.6 %, 25 % allowed). With
@@ -357,3 +357,48 @@ deck saving fp, fm and vsp (build/diag_tt, build/diag_tt_rail2) locate three cau
 Fix, not built: carry the coupling from vsp to the stage outputs and to rail_b as a capacitance
 matrix from the netlist, add the restore threshold stage's node as a state of the law with its
 own DC table, and take the phase delays from the chain with the drawn core's internal wiring.
+
+At ss, 0 C the same scratch deck with the threshold nodes saved as well (build/diag2_ss_cold; at
+tt build/diag2_tt) traces the same first cause, larger: the threshold node crosses its level
+5.2 us after the stage output passes the restore trip, and p falls 2.0 us later still. Read at
+the stage outputs the transistors give 147, 251 and 117 ns/mV, close to the old model's 160,
+255 and 134; read at the threshold nodes 223, 376 and 171. rail_b falls in about 0.9 us there, and vsp falls
+with it from 0.368 to 0.335 V at mid-supply; at tt it falls in about 100 ns, and vsp by 28 mV.
+
+Attempt 1. The law's state is now the rail, both stage outputs and both restore threshold nodes,
+with C dv/dt = I(v) and C the capacitance matrix of those nodes: each node's total on the
+diagonal, and the couplings between them (vsp to each output, output to output, each output to
+its threshold node) from the extracted netlist, plus the threshold stage's device coupling from
+an AC bench. The threshold node's current comes from a DC table of restore_inv's first stage
+(restore_probe, the cell's own text with n1 brought out as a port), and a crossing is the node
+passing the level at which p crosses mid-supply in the restore DC transfer (0.310 V at tt). rail_b's
+edges move every node by the charge that a transient of the blocks measures on the held rail and
+outputs, plus the drawn wiring to rail_b (at mid-supply the rail steps 16 mV down at tt and
+31 mV at ss, 0 C, to 0.326 V there). The charge bench now carries every wiring capacitor of
+the drawn core onto its blocks' nodes (xrp_n1 onto xrp.n1), measures its delays from the
+threshold nodes, and gives the pulse at p and m against the nodes' crossings: p's fall pulls m
+through their 6.7 fF of wiring, so the pulse shrinks by about 0.8 at tt. The model reads its
+pulse per mV through that transfer. The stage table starts at -50 mV, because the falling
+rail_b edge takes the outputs below vss. Runs build/a3_pg_tt and build/a3_pg_ss_cold (pulse_gain),
+build/a3_model_tt and build/a3_model_ss_cold (model):
+
+| row | tt | ss_cold |
+|---|---|---|
+| model_pulse_gain, % (25 allowed) | 19.1 (model 6.52 / 8.76 / 5.24 ns/mV) | 14.9 (model 191.6 / 324.2 / 148.8) |
+| model_pulse_gain_rail2, % | 9.9 | 14.3 |
+| model_rail_shift, points (10 allowed) | 9.8 (model 11.0 / 7.0 / 16.8 %, transistors 14.5 / 7.0 / 26.6 %) | 0.7 |
+| model_agreement, % (25 allowed, tt) | 18.0 (67.7 against 82.5 kHz) | 29.4 (5.55 against 7.86 kHz) |
+| thd, % (2 allowed, ss_cold) | 0.160 | 2.30 |
+| model_slew_fall, V/ms (2 allowed, ss_cold) | 17.7 | no figure |
+| open_loop_gain, dB | 62.8 | 67.2 |
+
+The three pulse-gain rows are met at both corners, and model_agreement at tt. The model's THD at
+ss, 0 C is now 2.30 %, beside the transistors' 2.29 % (make thd), and misses the specification's
+2 %: with the drawn wiring on the charge bench, its down pulses start 1.19 us late (0.80 us
+before), against 1.34 us on the extracted core's pulse bench. model_slew_fall has no figure at
+ss, 0 C: the model follower does not settle at mid-supply + 100 mV (5.8 mV between the halves of
+its last 20 cycles), where its pulse gain is about 720 ns/mV. The model bench now prints the
+figures of the measures that did not fail, so that the thd row still gets its figure. The kit
+capacitor that doubles the rail at tt is now 7.88 um a side, since the model's C_rail rose from
+117.2 to 128.9 fF with the threshold nodes held in the node bench.
+
