@@ -149,11 +149,11 @@ class Law:
             raise ParameterError(f"capacitances: {error}") from error
 
     def derivatives(self, phase, vinp, vinm, state):
-        vsp, fp, fm, np_, nm = state
+        vsp, fp, fm, node_p, node_m = state
         out_p, draw_p = self.stages.current(phase, vinp, vsp, fp)
         out_m, draw_m = self.stages.current(phase, vinm, vsp, fm)
         currents = np.array([self.stages.tail_current(phase, vsp) - draw_p - draw_m, out_p, out_m,
-                             self.threshold.current(fp, np_), self.threshold.current(fm, nm)])
+                             self.threshold.current(fp, node_p), self.threshold.current(fm, node_m)])
         return self.inverse @ currents
 
     def edge(self, name, state):

@@ -229,7 +229,8 @@ step deck's probe), and its bandwidth agrees within 18 %. At ss, 0 C the model's
 sits beside the transistors' 2.29 % and misses the specification's 2 %; its down pulses start
 1.19 us late on the charge bench, against 1.34 us on the extracted core's pulse bench. There
 the model follower does not settle with its input at mid-supply + 100 mV, where its pulse gain
-is about 720 ns/mV, so it gives no slew figure.
+is about 720 ns/mV, so it gives no slew figure; the transistors ring there too (92 mV p-p on
+the slew bench, run build/slew_ss_cold), but steadily, so their mean settles.
 
 The design review's R4 test is the pulse_gain bench (model/pulse_gain.py, `signoff sim
 signoff/digota.toml pulse_gain --corner C`, about 4.5 minutes a corner). It holds out at

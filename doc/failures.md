@@ -397,7 +397,10 @@ ss, 0 C is now 2.30 %, beside the transistors' 2.29 % (make thd), and misses the
 2 %: with the drawn wiring on the charge bench, its down pulses start 1.19 us late (0.80 us
 before), against 1.34 us on the extracted core's pulse bench. model_slew_fall has no figure at
 ss, 0 C: the model follower does not settle at mid-supply + 100 mV (5.8 mV between the halves of
-its last 20 cycles), where its pulse gain is about 720 ns/mV. The model bench now prints the
+its last 20 cycles), where its pulse gain is about 720 ns/mV. The transistors ring there too,
+92 mV p-p between 0.260 and 0.352 V, but as a steady oscillation whose mean settles, so their
+slew is read (2.24 and 2.18 V/ms, slew bench at ss_cold, run build/slew_ss_cold); the model's
+ringing is irregular and never settles in the mean. The model bench now prints the
 figures of the measures that did not fail, so that the thd row still gets its figure. The kit
 capacitor that doubles the rail at tt is now 7.88 um a side, since the model's C_rail rose from
 117.2 to 128.9 fF with the threshold nodes held in the node bench.
