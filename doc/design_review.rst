@@ -87,7 +87,8 @@ Review of the plan
      - [[fault]] entries of signoff/digota.toml (look-up, input stage, pull-down, digital view) and
        signoff/digota_core.toml (dropped via)
      - input-stage fault (reset gate to vss) fails follows_typical; logic fault fails lut_logic; layout fault fails lvs;
-       pull-down fault (current-setting nfet at 0.42 um) fails model_slew_fall (0.557 V/ms at ss_cold, model bench on a patched copy); digital-view fault
+       pull-down fault (current-setting nfet at 0.42 um) fails model_slew_fall_typical (the model's
+       falling step at tt does not settle, model bench on a patched copy; 17.7 V/ms without it); digital-view fault
        (set and reset swapped) fails lut_view_bench (38 failures)
    * - L1. g per cycle was written as I_drv T / (n U_T C_L), which overstated the f_lc needed.
      - low

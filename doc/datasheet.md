@@ -171,6 +171,9 @@ extracted core (build/sweeps), with the run named in each section.
   118 mV high at ff, 70 C. At 0.2 vdd at tt the output still creeps after 150 cycles (the sweep
   gives no figure) and reached 26.5 mV high after some 400 cycles when that level was run alone
   for longer (doc/failures.md).
+  The range bench judges the mean output only. At ss, 0 C the output rings about the input above
+  mid-supply + 50 mV (92 mV p-p at mid-supply + 100 mV on the slew bench, run build/slew_ss_cold
+  of the model's trace in doc/failures.md), the open item of stability_phases.
 - **Input current.** The mean current into inp over whole limit cycles at mid-supply is
   -0.18 pA at tt (idd bench, iin_pa, whole run; the other corners are not run). Each cycle the input pair's gate
   charge kicks back up to some 43 nA through the benches' 10 kOhm source at tt, which averages out.
