@@ -72,32 +72,28 @@ def first_crossing(x, y, level, rising):
     return float(x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
-def wiring(netlist, nets):
-    """Sum of the drawn core's capacitors from any of nets to anything, in F."""
+def capacitors(netlist, keep):
+    """Sum of the drawn core's capacitors whose two nets keep(first, second) accepts, in F."""
     total, unit = 0.0, {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
     with open(netlist) as handle:
         for line in handle:
             words = line.split()
-            if len(words) >= 4 and words[0][0] in "cC" and (words[1] in nets or words[2] in nets):
+            if len(words) >= 4 and words[0][0] in "cC" and keep(words[1], words[2]):
                 value = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3].lower())
                 if value is None:
                     raise ParameterError(f"unreadable capacitor line: {line.strip()}")
                 total += float(value.group(1)) * unit[value.group(2)]
     return total
+
+
+def wiring(netlist, nets):
+    """Sum of the drawn core's capacitors from any of nets to anything, in F."""
+    return capacitors(netlist, lambda first, second: first in nets or second in nets)
 
 
 def coupling(netlist, first, second):
     """Sum of the drawn core's capacitors between two nets, in F."""
-    total, unit = 0.0, {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}
-    with open(netlist) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 4 and words[0][0] in "cC" and {words[1], words[2]} == {first, second}:
-                value = re.fullmatch(r"([0-9.eE+-]+)([fpn]?)", words[3].lower())
-                if value is None:
-                    raise ParameterError(f"unreadable capacitor line: {line.strip()}")
-                total += float(value.group(1)) * unit[value.group(2)]
-    return total
+    return capacitors(netlist, lambda one, other: {one, other} == {first, second})
 
 
 def loads(netlist, net, node):
