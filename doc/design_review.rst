@@ -48,7 +48,7 @@ Review of the plan
      - Output stacks gated directly by the restore outputs; charge per pulse within 10 % of
        I_drv dt down to 3 % of t_x, up and down matched.
      - pulse bench, rows pulse_charge and pulse_match (tt, ss_cold)
-     - pulse rows not printed (signoff/pending); THD at ss_cold 1.47 % from the model, 2.29 % on
+     - pulse rows not printed (signoff/pending); THD at ss_cold 2.30 % from the model, 2.29 % on
        the extracted core (`make thd`, open in doc/failures.md)
    * - R4. The model's crossing law had no floating rail and no carried state, so it could fit 25 % at
        tt and still miss the level and corner dependence.
@@ -58,9 +58,9 @@ Review of the plan
        fi_stage and of the threshold stage.
      - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall; pulse_gain
        bench: rows model_pulse_gain, model_pulse_gain_rail2, model_rail_shift (tt, ss_cold)
-     - pulse per mV met (pulse_gain runs build/a3_pg_tt, build/a3_pg_ss_cold): 19.1 % at tt and
+     - pulse per mV met (pulse_gain bench, whole run): 19.1 % at tt and
        14.9 % at ss_cold, 9.9 % and 14.3 % with the rail doubled, rail shift 9.8 and 0.7 points
-       apart; model bench (build/a3_model_tt, build/a3_model_ss_cold): bandwidth within 18.0 %
+       apart; model bench (whole run): bandwidth within 18.0 %
        at tt, THD 2.30 % at ss_cold (missed, transistors 2.29 %), no falling slew figure at
        ss_cold (the model follower does not settle at mid-supply + 100 mV); doc/failures.md
    * - R5. At ff, 70 C, 0.45 V the off rail pfet's leakage into the floating rail beat the FI nfets,

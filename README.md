@@ -34,8 +34,8 @@ from the drawn core (source "extracted"); the lut bench runs the look-up's schem
 the discrete-time model of the switching law fitted to block benches of the cells at the same
 corner (model/); "digital view" is the look-up logic's SystemVerilog view in Icarus and, routed,
 through the stock OpenROAD flow. Every row that is missed stands in signoff/pending with its
-reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold against the model's
-1.47 %). The datasheet rates the input and load ranges from the sweeps of doc/sweeps.md.
+reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside the model's
+2.30 %). The datasheet rates the input and load ranges from the sweeps of doc/sweeps.md.
 
 <!-- results begin -->
 | row | limit | figure | where | source | status |

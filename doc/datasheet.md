@@ -24,7 +24,7 @@ on a clean clone of 780aec8 with an empty HOME (the run README's table comes fro
 | supply step 0.45 to 0.55 V, output move | 0.41 mV | tt, input fixed at 0.25 V |
 | start-up yield | 40 of 40 | ss, 0 C, 0.45 V, mismatch samples |
 | limit cycle | 961 kHz / 4.9 MHz | tt / ff_hot |
-| THD, 100 mVpp at 100 Hz | 1.47 % (model), 2.29 % (extracted, `make thd` on the clone of 780aec8) | ss, 0 C, 0.45 V |
+| THD, 100 mVpp at 100 Hz | 2.30 % (model), 2.29 % (extracted, `make thd`) | ss, 0 C, 0.45 V |
 | input-referred noise, 1 Hz to 5 kHz | 30 / 133 uV rms (model estimate) | tt / ss, 0 C |
 | core area | 1441 um2 (55.1 x 26.2 um) | `make layout` |
 
@@ -212,7 +212,7 @@ of the drawn core onto its blocks' nodes.
 
 `signoff sim signoff/digota.toml model --corner C` runs the blocks, the model, and the
 transistor follower's 10 mV step on the extracted core for comparison, in about 4 minutes a
-corner. Figures from the model bench (runs build/a3_model_tt and build/a3_model_ss_cold; model
+corner. Figures from the model bench (whole run; model
 unless named transistors):
 
 | figure | tt | ss_cold |
@@ -241,8 +241,7 @@ mid-supply, as the pulse bench does, steps the input difference through 0, +-1 a
 mid-supply and +-50 mV, and reads the pulse width per mV at p and m on the extracted core beside
 the model's at the same inputs, each with the rail at its fixed point. It then adds a
 sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the netlist,
-which the model sees only through that netlist, and runs both again. Figures in ns/mV (runs
-build/a3_pg_tt and build/a3_pg_ss_cold of the bench):
+which the model sees only through that netlist, and runs both again. Figures in ns/mV (whole run):
 
 | figure | tt | ss_cold |
 |---|---|---|
@@ -270,12 +269,12 @@ crossing, gives a timing error of each crossing. Both are carried into the model
 seeded random timing error each cycle (54 ns rms at ss_cold).
 
 `make thd` runs the transistor follower with the same sine at ss_cold (benches/thd.sp) beside
-the model: 2.29 % on the extracted core (make thd on the clean clone of 780aec8) against the
-model's 1.47 %. The transistors miss the specification's 2 %. Their down pulses start 1.34 us
-late against the model's 0.82 us, and the model with the transistors' dead band gives 2.33 % with
-the same mix of second and third harmonics. A narrower dead band brings the transistors to 1.42
-to 1.52 %, but breaks the stability row at ss, 0 C, because the dead band is what holds the gain
-per cycle at the top of the signal window (doc/failures.md, signoff/pending thd_transistors).
+the model: 2.29 % on the extracted core against the model's 2.30 % (whole run). Both miss the
+specification's 2 %. The transistors' down pulses start 1.34 us late, and the model, whose down
+pulses start 1.19 us late, follows that dead band: with a dead band of 0.62 us it gives 1.08 %.
+A narrower dead band brings the transistors to 1.42 to 1.52 %, but breaks the stability row at
+ss, 0 C, because the dead band is what holds the gain per cycle at the top of the signal window
+(doc/failures.md, signoff/pending thd).
 
 ## Plots
 

@@ -318,7 +318,7 @@ runs.
 
 ## Transistor THD above the model's at ss, 0 C (open)
 `make thd` gives 2.29 % on the extracted core at ss, 0 C, 0.45 V (100 mVpp at 100 Hz, last whole
-period) against the model's 1.47 %. Odd and even harmonics share it: h2 1.41 %, h3 1.48 %, h4
+period) against the model's 1.47 % then (before the model's attempt 1 below). Odd and even harmonics share it: h2 1.41 %, h3 1.48 %, h4
 0.46 %, h5 0.71 % (odd 1.70 %, even 1.53 %). The output follows a rising input 0.6 to 0.8 mV low,
 the lag of a 7.9 kHz loop at that slope, but a falling input 2.9 mV high near the top of the sine
 and 5.9 mV high near its bottom: a one-sided backlash that gives the odd harmonics, and widens as
