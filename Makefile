@@ -92,13 +92,14 @@ layout:
 lut-flow:
 	sh flow/lut_flow.sh build/flow/lut
 
-# transistor THD at the slow corner beside the model's (about three minutes; not in CI)
+# transistor THD at the slow corner beside the model's (about three minutes; not in CI); the
+# model bench's other rows may miss at ss_cold, so only its THD figure is required
 thd: layout
 	mkdir -p build
 	$(SIGNOFF) sim benches/thd.toml thd --corner ss_cold -j 1 --out build/thd > build/thd.log; \
 		status=$$?; cat build/thd.log; exit $$status
-	$(SIGNOFF) sim $(CONFIG) model --corner ss_cold -j 1 --out build/thd_model > build/thd_model.log; \
-		status=$$?; cat build/thd_model.log; exit $$status
+	-$(SIGNOFF) sim $(CONFIG) model --corner ss_cold -j 1 --out build/thd_model > build/thd_model.log; \
+		status=$$?; cat build/thd_model.log; echo "thd: model bench exited $$status"; exit $$status
 	@for log in build/thd.log build/thd_model.log; do \
 		grep -q "ss_cold: .*thd_pct=[0-9]" $$log || { echo "no THD figure in $$log"; exit 1; }; \
 	done

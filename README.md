@@ -29,7 +29,7 @@ ports, the phases and the changes from the published design.
 
 The table below is written by `python3 doc/results_table.py` from `spec/values.csv` of the
 whole sign-off run that `make test` makes (build/signoff/digota/spec/), here .ci/run on a clean
-clone of 780aec8 with an empty HOME. Every bench of the whole OTA simulates the netlist extracted
+clone of 6f6f423 with an empty HOME. Every bench of the whole OTA simulates the netlist extracted
 from the drawn core (source "extracted"); the lut bench runs the look-up's schematic; "model" is
 the discrete-time model of the switching law fitted to block benches of the cells at the same
 corner (model/); "digital view" is the look-up logic's SystemVerilog view in Icarus and, routed,
@@ -47,22 +47,23 @@ reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside 
 | startup_yield | >= 0.95  | 1 | ss_cold, mean of 40 samples | extracted | met |
 | offset_sigma | <= 8 mV | 6.02 | tt, sigma of 40 samples | extracted | met |
 | supply_rejection | <= 3.2 mV | 0.405 | tt | extracted | met |
-| thd | <= 2 % | 1.47 | ss_cold | model | met |
+| thd | <= 2 % | 2.3 | ss_cold | model | missed (see signoff/pending) |
 | low_supply_follower | <= 25 mV | 19.3 | tt vdd=0.4 | extracted | met, stretch |
-| open_loop_gain | >= 40 dB | 64.3 | tt | model | met, stretch |
+| open_loop_gain | >= 40 dB | 62.8 | tt | model | met, stretch |
 | follows_typical | <= 25 mV | 5.16 | tt | extracted | met |
 | follows | <= 25 mV | 5.16, 1.28, 21.9, 3.98 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | stability | <= 20 % | 7.08, 15, 6.12, 2.42 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | startup | >= 1  | 1, 1, 1, 1 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | lut_logic | <= 0  | 0, 0, 0, 0 | tt, ss_cold, ff_hot, sf_hot | schematic | met |
-| model_agreement | <= 25 % | 13.1 | tt | model | met |
+| model_agreement | <= 25 % | 18 | tt | model | met |
 | lut_view_bench | <= 0  | 0 | tt | digital view | met |
 | lut_view_reset | <= 0  | 0 | tt | digital view | met |
 | lut_flow_slack | >= 0 ns | 0 | tt | digital view, routed | met |
 | lut_flow_violations | <= 0  | 0 | tt | digital view, routed | met |
 | lut_flow_function | <= 0  | 0 | tt | digital view, routed | met |
 | lut_flow_reset | <= 0  | 0 | tt | digital view, routed | met |
-| model_slew_fall | >= 2 V/ms | 3.27 | ss_cold | model | met |
+| model_slew_fall | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
+| model_slew_fall_typical | >= 2 V/ms | 17.7 | tt | model | met |
 | follow_ripple | <= 5 mV | 0.576, 0.153, 0.952, 0.281 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | follows_hot_low_supply | <= 25 mV | 56.9 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
@@ -75,6 +76,9 @@ reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside 
 | slew_rise_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
 | slew_fall_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
 | stability_phases | <= 20 % | 1.45, 111, 6.17, 0.782 | tt, ss_cold, ff_hot, sf_hot | extracted | missed (see signoff/pending) |
+| model_pulse_gain | <= 25 % | 19.1, 14.9 | tt, ss_cold | model against extracted | met |
+| model_pulse_gain_rail2 | <= 25 % | 9.91, 14.3 | tt, ss_cold | model against extracted | met |
+| model_rail_shift | <= 10 pp | 9.78, 0.743 | tt, ss_cold | model against extracted | met |
 <!-- results end -->
 
 ## Using it
@@ -98,7 +102,7 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
 CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with an empty HOME,
-.ci/run took 17 min 28 s on 8 cores (clone of 780aec8); the table above comes from that run.
+.ci/run took 19 min 56 s on 8 cores (clone of 6f6f423); the table above comes from that run.
 
 ## Documents
 

@@ -56,8 +56,8 @@ overshoot at mid-supply + 50 mV at ss_cold (4.0 % now, 21.4 % with the pull-down
 
 ## CI time
 
-With the drawn core, the model and the digital view, .ci/run on a clean clone with an empty HOME took 17 min 28 s on 8 cores
-(clean clone of 780aec8), against an aim of 30 minutes.
+With the drawn core, the model and the digital view, .ci/run on a clean clone with an empty HOME took 19 min 56 s on 8 cores
+(clean clone of 6f6f423; the pulse_gain bench adds about 8 minutes at its two corners), against an aim of 30 minutes.
 The 40-sample offset and start-up rows and the 20-sample step and slew rows are the largest part.
 
 ## Drawn core

@@ -10,14 +10,14 @@ floating rails is turned into charge on the output.
 
 Every figure here names its source (extracted: the netlist extracted from the drawn core;
 schematic; model) and its run. Unless said otherwise the run is the whole sign-off, `make test`,
-on a clean clone of 780aec8 with an empty HOME (the run README's table comes from).
+on a clean clone of 6f6f423 with an empty HOME (the run README's table comes from).
 
 ## Key figures (extracted, whole run, unless marked)
 
 | figure | value | condition |
 |---|---|---|
 | unity-follower bandwidth | 7.86 kHz | ss, 0 C, 0.45 V, 10 mV step at mid-supply |
-| slew rate, rising / falling | 2.25 / 2.18 V/ms | ss, 0 C, 0.45 V, 200 mV step |
+| slew rate, rising / falling | 2.24 / 2.18 V/ms | ss, 0 C, 0.45 V, 200 mV step |
 | supply current | 172 nA | tt, 27 C, 0.5 V, input at mid-supply |
 | offset, sigma over 40 samples | 6.02 mV | tt (untrimmed) |
 | follower error, worst level | 5.2 / 1.3 / 21.9 / 4.0 mV | tt / ss_cold / ff_hot / sf, 70 C, 0.45 V |
@@ -25,7 +25,7 @@ on a clean clone of 780aec8 with an empty HOME (the run README's table comes fro
 | start-up yield | 40 of 40 | ss, 0 C, 0.45 V, mismatch samples |
 | limit cycle | 961 kHz / 4.9 MHz | tt / ff_hot |
 | THD, 100 mVpp at 100 Hz | 2.30 % (model), 2.29 % (extracted, `make thd`) | ss, 0 C, 0.45 V |
-| input-referred noise, 1 Hz to 5 kHz | 30 / 133 uV rms (model estimate) | tt / ss, 0 C |
+| input-referred noise, 1 Hz to 5 kHz | 31 / 121 uV rms (model estimate) | tt / ss, 0 C |
 | core area | 1441 um2 (55.1 x 26.2 um) | `make layout` |
 
 ## Pins
@@ -65,22 +65,23 @@ bench runs the look-up's schematic.
 | startup_yield | share of mismatch samples whose limit cycle starts from a supply ramp and whose follower then holds a mid-supply input within 25 mV (38 of 40) (ss_cold, mean of 40 samples) | 1 |  | 1 |  | >= 0.95 | extracted | met |
 | offset_sigma | standard deviation of the untrimmed follower offset at mid-supply (tt, sigma of 40 samples) | 6.02 | 6.02 | 6.02 | mV | <= 8 | extracted | met |
 | supply_rejection | move of the settled follower output for a supply step from 0.45 to 0.55 V, input fixed at 0.25 V (30 dB) (tt) | 0.405 | 0.405 | 0.405 | mV | <= 3.2 | extracted | met |
-| thd | follower THD at 100 mVpp, 100 Hz around mid-supply, 10 pF (ss_cold) | 1.47 |  | 1.47 | % | <= 2 | model | met |
+| thd | follower THD at 100 mVpp, 100 Hz around mid-supply, 10 pF (ss_cold) | 2.3 |  | 2.3 | % | <= 2 | model | missed |
 | low_supply_follower | the follower works at 0.4 V: worst settled error over its three input levels (tt vdd=0.4) | 19.3 | 19.3 | 19.3 | mV | <= 25 (stretch) | extracted | met |
-| open_loop_gain | open-loop DC gain (tt) | 64.3 | 64.3 | 64.3 | dB | >= 40 (stretch) | model | met |
+| open_loop_gain | open-loop DC gain (tt) | 62.8 | 62.8 | 62.8 | dB | >= 40 (stretch) | model | met |
 | follows_typical | unity follower into 10 pF after a supply ramp: worst \|mean(out) - in\| over whole limit cycles at mid-supply and mid-supply +-50 mV (tt) | 5.16 | 5.16 | 5.16 | mV | <= 25 | extracted | met |
 | follows | the same follower at every corner (tt, ss_cold, ff_hot, sf_hot) | 1.28 | 5.16 | 21.9 | mV | <= 25 | extracted | met |
 | stability | worst overshoot of 10 mV follower steps, up and down, at mid-supply and mid-supply +-50 mV, read on the raw output (tt, ss_cold, ff_hot, sf_hot) | 2.42 | 7.08 | 15 | % | <= 20 | extracted | met |
 | startup | from a supply ramp the limit cycle starts and keeps running, and the follower holds mid-supply within 25 mV (tt, ss_cold, ff_hot, sf_hot) | 1 | 1 | 1 |  | >= 1 | extracted | met |
 | lut_logic | the transistor-level look-up logic, driven through every input state and transition with real edges and loaded by its drivers: wrong outputs (tt, ss_cold, ff_hot, sf_hot) | 0 | 0 | 0 |  | <= 0 | schematic | met |
-| model_agreement | \|model follower bandwidth - transistor follower bandwidth\| / transistor bandwidth (tt) | 13.1 | 13.1 | 13.1 | % | <= 25 | model | met |
+| model_agreement | \|model follower bandwidth - transistor follower bandwidth\| / transistor bandwidth (tt) | 18 | 18 | 18 | % | <= 25 | model | met |
 | lut_view_bench | wrong outputs of the SystemVerilog look-up logic against its self-checking bench, every input state and transition (tt) | 0 | 0 | 0 |  | <= 0 | digital view | met |
 | lut_view_reset | outputs still unknown once the look-up logic's inputs have agreed from an unknown power-up state (its reset) (tt) | 0 | 0 | 0 |  | <= 0 | digital view | met |
 | lut_flow_slack | worst setup and hold slack of the look-up logic's view through the kit's stock OpenROAD flow, slow and fast corners, 5% derate (tt) | 0 | 0 | 0 | ns | >= 0 | digital view, routed | met |
 | lut_flow_violations | routing DRC violations of the look-up logic's view after the kit's stock OpenROAD flow (tt) | 0 | 0 | 0 |  | <= 0 | digital view, routed | met |
 | lut_flow_function | wrong outputs of the routed look-up logic against the view's self-checking bench, every input state and transition (tt) | 0 | 0 | 0 |  | <= 0 | digital view, routed | met |
 | lut_flow_reset | outputs of the routed look-up logic still unknown once its inputs have agreed from an unknown power-up state (tt) | 0 | 0 | 0 |  | <= 0 | digital view, routed | met |
-| model_slew_fall | 20-80 % slope of the model follower's falling 200 mV step centred on mid-supply, 10 pF (ss_cold) | 3.27 |  | 3.27 | V/ms | >= 2 | model | met |
+| model_slew_fall | 20-80 % slope of the model follower's falling 200 mV step centred on mid-supply, 10 pF | | | | V/ms | >= 2 | | no figure in the run |
+| model_slew_fall_typical | 20-80 % slope of the model follower's falling 200 mV step centred on mid-supply, 10 pF (tt) | 17.7 | 17.7 | 17.7 | V/ms | >= 2 | model | met |
 | follow_ripple | raw peak-to-peak output over the last 10 limit cycles of each follower level (tt, ss_cold, ff_hot, sf_hot) | 0.153 | 0.576 | 0.952 | mV | <= 5 | extracted | met |
 | follows_hot_low_supply | the follower at ff, 70 C, 0.45 V: worst settled error over its three input levels (ff_hot vdd=0.45) | 56.9 |  | 56.9 | mV | <= 25 | extracted | missed |
 | startup_hot_low_supply | start-up from a supply ramp at ff, 70 C, 0.45 V, nominal devices (ff_hot vdd=0.45) | 0 |  | 0 |  | >= 1 | extracted | missed |
@@ -93,6 +94,9 @@ bench runs the look-up's schematic.
 | slew_rise_mismatch | slew_rise over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
 | slew_fall_mismatch | slew_fall over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
 | stability_phases | stability's 10 mV steps at mid-supply + 50 mV, four up and four down, each 0.3 of a limit cycle later than the one before (tt, ss_cold, ff_hot, sf_hot) | 0.782 | 1.45 | 111 | % | <= 20 | extracted | missed |
+| model_pulse_gain | worst \|model - transistors\| / transistors of the open-loop pulse width per mV at mid-supply and +-50 mV, out held (tt, ss_cold) | 14.9 | 19.1 | 19.1 | % | <= 25 | model against extracted | met |
+| model_pulse_gain_rail2 | model_pulse_gain with a sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the extracted netlist (tt, ss_cold) | 9.91 | 9.91 | 14.3 | % | <= 25 | model against extracted | met |
+| model_rail_shift | worst over the three levels of \|model shift - transistor shift\|, each shift the change of the pulse width per mV, in %, when the kit capacitor doubles the rail (tt, ss_cold) | 0.743 | 9.78 | 9.78 | pp | <= 10 | model against extracted | met |
 <!-- figures end -->
 
 ## Operation
@@ -172,8 +176,8 @@ extracted core (build/sweeps), with the run named in each section.
   gives no figure) and reached 26.5 mV high after some 400 cycles when that level was run alone
   for longer (doc/failures.md).
   The range bench judges the mean output only. At ss, 0 C the output rings about the input above
-  mid-supply + 50 mV (92 mV p-p at mid-supply + 100 mV on the slew bench, run build/slew_ss_cold
-  of the model's trace in doc/failures.md), the open item of stability_phases.
+  mid-supply + 50 mV (92 mV p-p at mid-supply + 100 mV on the slew bench at ss_cold,
+  doc/failures.md), the open item of stability_phases.
 - **Input current.** The mean current into inp over whole limit cycles at mid-supply is
   -0.18 pA at tt (idd bench, iin_pa, whole run; the other corners are not run). Each cycle the input pair's gate
   charge kicks back up to some 43 nA through the benches' 10 kOhm source at tt, which averages out.
@@ -281,7 +285,7 @@ ss, 0 C, because the dead band is what holds the gain per cycle at the top of th
 Drawn by `make datasheet` (doc/plots.py for the waveforms and the offset histogram, from the
 whole run's build/signoff/digota/spec; doc/model_plots.py for the model against the transistors,
 from the same run's model bench and `make thd`; layout/plot_layout.py for the layout), from the
-clean clone of 780aec8.
+clean clone of 6f6f423, with `make thd` run there after it.
 
 | plot | content |
 |---|---|
