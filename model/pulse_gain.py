@@ -37,6 +37,9 @@ KIT_SIDES = (4.0, 8.0, 16.0)
 KIT_CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 RAIL, GROUND = "vsp", "vss"
 
+# the model's C_rail with the capacitor over without it; the capacitor is sized to double it
+RAIL_RATIO = (1.9, 2.1)
+
 
 def segments():
     """(level, difference) of each held input, in mV, in the order that the run holds them."""
@@ -141,6 +144,26 @@ def measure(where, suffix):
     return figures, parameters["c_rail"]
 
 
+def rail_shifts(figures):
+    """The shift of each slope, in %, that the kit capacitor makes, and the worst model miss in points.
+
+    The capacitor must double the model's C_rail: a copy that did not reach the model's node bench
+    would leave its shift at nil and read as a model that ignores the rail.
+    """
+    ratio = figures["c_rail_rail2_ff"] / figures["c_rail_ff"]
+    if not RAIL_RATIO[0] <= ratio <= RAIL_RATIO[1]:
+        raise MeasureError(f"the kit capacitor takes the model's C_rail by {ratio:.3g}, not about 2")
+    shifts = {"rail_ratio": ratio}
+    misses = []
+    for name in LEVELS_MV:
+        for source in ("tran", "model"):
+            shifts[f"rail_shift_{source}_{name}_pct"] = 100 * (
+                figures[f"ns_per_mv_{source}_{name}_rail2"] / figures[f"ns_per_mv_{source}_{name}"] - 1)
+        misses.append(abs(shifts[f"rail_shift_model_{name}_pct"] - shifts[f"rail_shift_tran_{name}_pct"]))
+    shifts["rail_shift_error_pp"] = max(misses)
+    return shifts
+
+
 def main():
     try:
         where = spice.corner()
@@ -156,25 +179,14 @@ def main():
         found, _ = measure(doubled, "_rail2")
         figures.update(found)
         figures["kit_side_um"] = side
+
+        # agreement and the shift that doubling the rail makes, at each level
+        figures["error_pct"] = compare(figures, "")
+        figures["error_rail2_pct"] = compare(figures, "_rail2")
+        figures.update(rail_shifts(figures))
     except (spice.SimulationError, blocks.ParameterError, digota_model.ParameterError, MeasureError, OSError) as error:
         print(f"pulse_gain: {error}", file=sys.stderr)
         return 1
-
-    # agreement and the shift that doubling the rail makes, at each level
-    try:
-        figures["error_pct"] = compare(figures, "")
-        figures["error_rail2_pct"] = compare(figures, "_rail2")
-    except MeasureError as error:
-        print(f"pulse_gain: {error}", file=sys.stderr)
-        return 1
-    figures["rail_ratio"] = figures["c_rail_rail2_ff"] / figures["c_rail_ff"]
-    misses = []
-    for name in LEVELS_MV:
-        for source in ("tran", "model"):
-            figures[f"rail_shift_{source}_{name}_pct"] = 100 * (
-                figures[f"ns_per_mv_{source}_{name}_rail2"] / figures[f"ns_per_mv_{source}_{name}"] - 1)
-        misses.append(abs(figures[f"rail_shift_model_{name}_pct"] - figures[f"rail_shift_tran_{name}_pct"]))
-    figures["rail_shift_error_pp"] = max(misses)
     return print_figures("pulse_gain", figures)
 
 

@@ -144,6 +144,35 @@ def test_error_of_a_falling_slope_fails():
         pulse_gain.compare(figures, "")
 
 
+def shifted(tran, model, ratio=2.0):
+    """Slopes of 6 ns/mV that the doubled rail moves by tran and model, in %, at the low level."""
+    figures = {"c_rail_ff": 100.0, "c_rail_rail2_ff": 100.0 * ratio}
+    for name in pulse_gain.LEVELS_MV:
+        for source, shift in (("tran", tran if name == "low" else 10.0), ("model", model if name == "low" else 10.0)):
+            figures[f"ns_per_mv_{source}_{name}"] = 6.0
+            figures[f"ns_per_mv_{source}_{name}_rail2"] = 6.0 * (1 + shift / 100)
+    return figures
+
+
+@pytest.mark.parametrize("tran, model", [(24.0, 6.0), (6.0, 24.0)])
+def test_rail_shift_miss_is_the_worst_level_either_way(tran, model):
+    shifts = pulse_gain.rail_shifts(shifted(tran, model))
+    assert shifts["rail_shift_error_pp"] == pytest.approx(18.0)
+    assert shifts["rail_shift_tran_low_pct"] == pytest.approx(tran)
+
+
+def test_rail_shift_keeps_its_sign():
+    shifts = pulse_gain.rail_shifts(shifted(-12.0, 12.0))
+    assert shifts["rail_shift_tran_low_pct"] == pytest.approx(-12.0)
+    assert shifts["rail_shift_error_pp"] == pytest.approx(24.0)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 4.0])
+def test_capacitor_that_does_not_double_the_rail_fails(ratio):
+    with pytest.raises(MeasureError):
+        pulse_gain.rail_shifts(shifted(10.0, 10.0, ratio))
+
+
 def netlist(tmp_path, text):
     path = tmp_path / "core.spice"
     path.write_text(text)
