@@ -56,7 +56,7 @@ Review of the plan
      - The model carries every node from phase to phase: the rail, the stage outputs and the
        restore threshold nodes, coupled through the drawn wiring, currents from DC tables of
        fi_stage and of the threshold stage.
-     - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall; pulse_gain
+     - model bench: rows thd, model_agreement, open_loop_gain, model_slew_fall, model_slew_fall_typical; pulse_gain
        bench: rows model_pulse_gain, model_pulse_gain_rail2, model_rail_shift (tt, ss_cold)
      - pulse per mV met (pulse_gain bench, whole run): 19.1 % at tt and
        14.9 % at ss_cold, 9.9 % and 14.3 % with the rail doubled, rail shift 9.8 and 0.7 points

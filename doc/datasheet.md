@@ -275,7 +275,8 @@ seeded random timing error each cycle (54 ns rms at ss_cold).
 `make thd` runs the transistor follower with the same sine at ss_cold (benches/thd.sp) beside
 the model: 2.29 % on the extracted core against the model's 2.30 % (whole run). Both miss the
 specification's 2 %. The transistors' down pulses start 1.34 us late, and the model, whose down
-pulses start 1.19 us late, follows that dead band: with a dead band of 0.62 us it gives 1.08 %.
+pulses start 1.19 us late, follows that dead band (the model before its R4 change gave
+1.08 % with a dead band of 0.62 us and 2.39 % with 1.34 us, without jitter).
 A narrower dead band brings the transistors to 1.42 to 1.52 %, but breaks the stability row at
 ss, 0 C, because the dead band is what holds the gain per cycle at the top of the signal window
 (doc/failures.md, signoff/pending thd).
