@@ -17,11 +17,16 @@ IDD_CORNERS = tt,ss_cold,ff_hot,sf_hot,sf_cold,fs_cold,fs_hot,ff_hot_low
 OFFSET_CORNERS = ss_cold,ff_hot
 OFFSET_SAMPLES = 40
 
-.PHONY: sim pytest test results datasheet layout lut-flow thd clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
+.PHONY: sim study pytest test results datasheet layout lut-flow thd clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
 
 # run one bench at one corner, nominal devices, and print its figures
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 -j 1 --out build/sim/$(BENCH)_$(CORNER)
+
+# open-loop study at one corner (tt, ss_cold or ff_hot_low): pulse charge against input difference
+# at five input levels, G up and down; the table lands in build/study/CORNER/spec/study/CORNER/study.md
+study: layout
+	$(SIGNOFF) sim benches/study.toml study --corner $(CORNER) -j 1 --out build/study/$(CORNER)
 
 # run one sweep into build/sweeps/NAME, keeping its output and exit status in NAME.log
 define sweep

@@ -30,21 +30,22 @@ def corner():
     }
 
 
-def run(where, deck, cells, params=None, netlist=None, minutes=20, may_fail=()):
-    """Run model/decks/DECK.sp with the corner's header and the given schematic cells.
+def run(where, deck, cells, params=None, netlist=None, minutes=20, may_fail=(), decks=DECKS, folder=None, words=None):
+    """Run DECKS/DECK.sp (model/decks by default) with the corner's header and the given schematic cells.
 
     netlist is one file or a list of files to include after the cells. Errors of the measures
     named in may_fail (a probe that grows until it finds its edges) are
-    expected. The wrapper holds the title, the header, the cells and any .param lines ahead of the deck, so
-    the deck's own .param defaults give way to them. Returns the folder the deck wrote into.
+    expected. words maps $NAME in the deck to its text; folder is where the deck runs, DECK under
+    the corner's folder by default. The wrapper holds the title, the header, the cells and any
+    .param lines ahead of the deck, so the deck's own .param defaults give way to them. Returns the folder the deck wrote into.
     """
-    folder = os.path.join(where["dir"], deck)
+    folder = folder or os.path.join(where["dir"], deck)
     os.makedirs(folder, exist_ok=True)
     lines = [f"* model block bench {deck}", f".include {where['header']}"]
     lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in cells]
     for include in ([netlist] if isinstance(netlist, str) else netlist or []):
         lines.append(f".include {include}")
-    with open(os.path.join(DECKS, deck + ".sp")) as handle:
+    with open(os.path.join(decks, deck + ".sp")) as handle:
         body = handle.read().splitlines()[1:]
     defaults = {}
     for name, value in (params or {}).items():
@@ -53,9 +54,11 @@ def run(where, deck, cells, params=None, netlist=None, minutes=20, may_fail=()):
     for line in body:
         # drop the deck's own default for each parameter that the runner sets
         if line.startswith(".param") and defaults:
-            words = [word for word in line.split()[1:] if word.split("=")[0] not in defaults]
-            line = ".param " + " ".join(words) if words else "*"
-        kept.append(line.replace("$ROOT", ROOT))
+            kept_words = [word for word in line.split()[1:] if word.split("=")[0] not in defaults]
+            line = ".param " + " ".join(kept_words) if kept_words else "*"
+        for name, text in dict(words or {}, ROOT=ROOT).items():
+            line = line.replace(f"${name}", text)
+        kept.append(line)
     lines += [f".param {name}={value!r}" for name, value in defaults.items()]
     lines += kept + [".end"]
     path = os.path.join(folder, deck + ".sp")
