@@ -3,6 +3,7 @@
     python3 model/bench.py            (run by signoff as the command bench model)
 """
 
+import copy
 import math
 import os
 import sys
@@ -78,29 +79,54 @@ def model_figures(parameters):
         return {name: found[name] for name in ("sr_rise_v_per_ms", "sr_fall_v_per_ms")}
 
     # sine from mid-supply after the hold, with the crossing jitter; THD over the last whole period
-    def thd():
+    def sine_thd(model):
         period = 1 / SINE_FREQUENCY
 
         def sine(time):
             return middle + (SINE_AMPLITUDE * math.sin(2 * math.pi * SINE_FREQUENCY * (time - hold)) if time > hold else 0.0)
 
-        wave = noisy.run(sine, hold + 1.25 * period)
-        return {"thd_pct": thd_pct(wave["time"], wave["v(out)"], SINE_FREQUENCY, hold + 0.25 * period)}
+        wave = model.run(sine, hold + 1.25 * period)
+        return thd_pct(wave["time"], wave["v(out)"], SINE_FREQUENCY, hold + 0.25 * period)
 
-    # open-loop DC gain and pulse width per mV
+    def thd():
+        return {"thd_pct": sine_thd(noisy)}
+
+    # open-loop DC gain, Gm at balance and pulse width per mV
     def gain():
         found = digota_model.open_loop_gain(quiet)
-        return {"gain_db": 20 * math.log10(found["gain"]), "ns_per_mv": 1e6 * digota_model.pulse_per_volt(quiet),
-                "f_lc_khz": 1e-3 / quiet.period()}
+        return {"gain_db": 20 * math.log10(found["gain"]), "gm_ns": 1e9 * found["gm"],
+                "ns_per_mv": 1e6 * digota_model.pulse_per_volt(quiet), "f_lc_khz": 1e-3 / quiet.period()}
+
+    # gain and THD again with every other width of Q(dt): the grid must not set them
+    def grid():
+        coarse = halved_grid(parameters)
+        coarse_quiet = digota_model.Follower(coarse, phase_map=quiet.map)
+        coarse_noisy = digota_model.Follower(coarse, jitter=jitter, phase_map=quiet.map)
+        fine_gain = digota_model.open_loop_gain(quiet)["gain"]
+        coarse_gain = digota_model.open_loop_gain(coarse_quiet)["gain"]
+        fine_thd, coarse_thd = sine_thd(noisy), sine_thd(coarse_noisy)
+        return {"grid_gain_shift_pct": 100 * abs(coarse_gain / fine_gain - 1),
+                "grid_thd_shift_pct": 100 * abs(coarse_thd / fine_thd - 1)}
 
     failed = []
-    for measure in (step, slew, thd, gain):
+    for measure in (step, slew, thd, gain, grid):
         try:
             figures.update(measure())
         except (MeasureError, digota_model.ParameterError) as error:
             print(f"model: {measure.__name__}: {error}", file=sys.stderr)
             failed.append(measure.__name__)
     return figures, failed
+
+
+def halved_grid(parameters):
+    """The parameters with every other width of the measured Q(dt), up and down; the widest kept."""
+    coarse = copy.deepcopy(parameters)
+    for record in coarse["chain"]["pulses"].values():
+        if len(record["widths"]) < 4:
+            raise digota_model.ParameterError(f"Q(dt) of {len(record['widths'])} widths cannot be halved")
+        for name in ("widths", "charges"):
+            record[name] = record[name][::-1][::2][::-1]
+    return coarse
 
 
 def transistor_bandwidth(where):

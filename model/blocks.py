@@ -19,8 +19,9 @@ OUT_STEP = 0.01
 # lowest output level of the table: rail_b's falling edge pulls the outputs below vss
 OUT_LOW = -0.05
 
-# pulse widths of the charge bench, as shares of the crossing time
-WIDTHS = (0.01, 0.03, 0.08, 0.15, 0.3, 0.5, 0.8)
+# pulse widths of the charge bench, as shares of the crossing time: log-spaced, so that Q(dt)
+# is sampled finely near zero where a dead band or a slow gate edge bends it
+WIDTHS = tuple(float(share) for share in np.geomspace(0.003, 0.8, 20))
 
 # weak-inversion slope factor times U_T, for the restore stage's swing only
 N_UT = 0.033

@@ -353,10 +353,10 @@ class Driver:
         return math.copysign(charge * scale, dt)
 
     def idle(self, vout, cycle):
-        """Charge between pulses, against the equal-crossing cycle of the charge bench."""
+        """Charge between pulses: the equal-crossing cycle's charge of the charge bench, whose idle
+        leakage the bench took out, and the idle driver's leakage at vout over this cycle's stretches."""
         spans = {"wait": cycle["first"], "done": cycle["rise"] - cycle["last"], "reset": cycle["reset"]}
-        return self.zero + sum((self.current(state, vout) - self.current(state, self.middle)) * span
-                               for state, span in spans.items())
+        return self.zero + sum(self.current(state, vout) * span for state, span in spans.items())
 
 
 class Follower:

@@ -288,3 +288,22 @@ def test_restore_probe_brings_out_the_threshold_node(tmp_path):
     text = open(path).read()
     assert ".subckt restore_probe in out vdd vss n1" in text
     assert "restore_inv" not in text.split(".subckt")[1].split("\n")[0]
+
+
+def test_halved_grid_keeps_every_other_width_and_the_widest():
+    parameters = {"chain": {"pulses": {name: {"widths": [1e-9 * k for k in range(1, 21)],
+                                              "charges": [1e-15 * k for k in range(1, 21)]}
+                                       for name in ("up", "down")}}}
+    coarse = bench.halved_grid(parameters)
+    for name in ("up", "down"):
+        record = coarse["chain"]["pulses"][name]
+        assert record["widths"] == pytest.approx([1e-9 * k for k in range(2, 21, 2)])
+        assert record["charges"] == pytest.approx([1e-15 * k for k in range(2, 21, 2)])
+    # the parameters themselves are left as they were
+    assert len(parameters["chain"]["pulses"]["up"]["widths"]) == 20
+
+
+def test_grid_too_short_to_halve_fails():
+    parameters = {"chain": {"pulses": {"up": {"widths": [1e-9, 2e-9, 3e-9], "charges": [1e-15, 2e-15, 3e-15]}}}}
+    with pytest.raises(digota_model.ParameterError):
+        bench.halved_grid(parameters)
