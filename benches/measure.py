@@ -44,6 +44,46 @@ def follow(data, average=20, ripple=10):
     }
 
 
+# input levels of the levels bench, in mV from mid-supply, in the order that it holds them
+WINDOW_LEVELS_MV = (0, 50, 100, -50, -100)
+
+
+def window_levels(data, average=20, ripple=10, drift=0.5e-3, tolerance=1e-3):
+    """Settled error and raw ripple at each level of the levels bench, and the worst of each.
+
+    The ripple is the raw output's peak-to-peak over the last ripple whole cycles of the level,
+    its own cycles; the error is the mean over the last average cycles, which must have settled
+    against the average before them. A level that has not settled prints no error of its own,
+    and then no worst error; the reason goes to stderr. Levels are named p50, m100 and so on.
+    """
+    time, out = column(data, "time"), column(data, "v(out)")
+    half = float(np.median(column(data, "v(ref)")))
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
+    levels = plateaus(time, column(data, "v(src)"), min_length=10e-6)
+    levels = [level for level in levels if level[2] > half / 2]
+    found = [round(1e3 * (level - half)) for _, _, level in levels]
+    if len(levels) != len(WINDOW_LEVELS_MV) or any(abs(1e3 * (level - half) - want) > 1e3 * tolerance
+                                                   for (_, _, level), want in zip(levels, WINDOW_LEVELS_MV)):
+        raise MeasureError(f"input levels {found} mV from mid-supply, {list(WINDOW_LEVELS_MV)} expected")
+    figures, errors = {}, []
+    for (start, stop, level), millivolts in zip(levels, WINDOW_LEVELS_MV):
+        name = "mid" if millivolts == 0 else f"{'p' if millivolts > 0 else 'm'}{abs(millivolts)}"
+        first, last = whole_cycles(edges, start, stop, ripple)
+        window = (time >= first) & (time <= last)
+        figures[f"ripple_{name}_mv"] = 1e3 * float(np.ptp(out[window]))
+        try:
+            settled_out = held_level(time, out, edges, start, stop, average, drift)[0]
+        except MeasureError as error:
+            print(f"levels: input {millivolts:+d} mV: {error}", file=sys.stderr)
+            continue
+        figures[f"err_{name}_mv"] = 1e3 * (settled_out - level)
+        errors.append(abs(figures[f"err_{name}_mv"]))
+    figures["ripple_mv"] = max(value for key, value in figures.items() if key.startswith("ripple_"))
+    if len(errors) == len(WINDOW_LEVELS_MV):
+        figures["err_mv"] = max(errors)
+    return figures
+
+
 def held_level(time, wave, edges, start, stop, average, drift):
     """Mean of wave over the last whole cycles between start and stop, and that window.
 
@@ -168,7 +208,7 @@ def thd(data, frequency=100.0):
 
 
 # every bench's measurement, by the bench's name
-BENCHES = {"follow": follow, "offset": offset, "idd": idd, "startup": startup, "psr": psr, "range": input_range,
+BENCHES = {"follow": follow, "levels": window_levels, "offset": offset, "idd": idd, "startup": startup, "psr": psr, "range": input_range,
            "step": edges.step, "step_phases": edges.step_phases, "slew": edges.slew,
            "pulse": pulses.pulse, "lut": logic.lut, "thd": thd}
 

@@ -215,3 +215,46 @@ def test_print_figures_prints_nothing_when_one_is_not_finite(capsys):
     assert capsys.readouterr().out == ""
     assert print_figures("idd", {"idd_na": 172.0}) == 0
     assert capsys.readouterr().out == "idd_na = 172\n"
+
+
+def window_data(errors, ripples, drift=None):
+    """The levels bench's five inputs, 300 us each, output off by errors with ripple p-p."""
+    data = waves(1500e-6, frequency=200e3)
+    time = data["time"]
+    index = np.minimum((time // 300e-6).astype(int), 4)
+    offsets = 1e-3 * np.array(measure.WINDOW_LEVELS_MV, float)
+    data["v(src)"] = VDD / 2 + offsets[index]
+    wobble = np.sin(2 * np.pi * 100e3 * time) * np.array(ripples)[index] / 2
+    data["v(out)"] = data["v(src)"] + np.array(errors)[index] + wobble
+    if drift is not None:
+        level, slope = drift
+        inside = index == level
+        data["v(out)"] = np.where(inside, data["v(out)"] + slope * (time - level * 300e-6), data["v(out)"])
+    return data
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_levels_known_errors_and_ripples(order):
+    errors = [1e-3, -2e-3, 6e-3, 3e-3, -4e-3][::order]
+    ripples = [1e-3, 2e-3, 9e-3, 0.5e-3, 3e-3][::order]
+    figures = measure.window_levels(window_data(errors, ripples))
+    names = ["mid", "p50", "p100", "m50", "m100"]
+    for name, error, ripple in zip(names, errors, ripples):
+        assert figures[f"err_{name}_mv"] == pytest.approx(1e3 * error, abs=0.05)
+        assert figures[f"ripple_{name}_mv"] == pytest.approx(1e3 * ripple, rel=0.02)
+    assert figures["err_mv"] == pytest.approx(6.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(9.0, rel=0.02)
+
+
+def test_levels_unsettled_level_prints_no_worst_error():
+    # the output creeps 20 mV/ms through the +100 mV level
+    figures = measure.window_levels(window_data([0] * 5, [1e-3] * 5, drift=(2, 20.0)))
+    assert "err_p100_mv" not in figures and "err_mv" not in figures
+    assert figures["ripple_mv"] > 0
+
+
+def test_levels_missing_level_fails():
+    data = window_data([0] * 5, [1e-3] * 5)
+    data["v(src)"] = np.where(data["time"] > 1200e-6, VDD / 2 - 0.05, data["v(src)"])
+    with pytest.raises(measure.MeasureError):
+        measure.window_levels(data)
