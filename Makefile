@@ -17,7 +17,7 @@ IDD_CORNERS = tt,ss_cold,ff_hot,sf_hot,sf_cold,fs_cold,fs_hot,ff_hot_low
 OFFSET_CORNERS = ss_cold,ff_hot
 OFFSET_SAMPLES = 40
 
-.PHONY: sim study pytest test results datasheet layout lut-flow thd clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweeps-table
+.PHONY: sim study pytest test results datasheet layout lut-flow thd clean sweeps sweep-range sweep-load sweep-idd sweep-offset sweep-levels sweeps-table
 
 # run one bench at one corner, nominal devices, and print its figures
 sim: layout
@@ -47,6 +47,10 @@ sweep-load: layout
 # supply current over corners and skews
 sweep-idd: layout
 	$(call sweep,idd,idd --corner $(IDD_CORNERS))
+
+# settled error and raw ripple at mid-supply, +-50 and +-100 mV, over the corners of the range sweep
+sweep-levels: layout
+	$(call sweep,levels,levels --corner $(RANGE_CORNERS))
 
 # offset over mismatch samples
 sweep-offset: layout

@@ -32,7 +32,7 @@ on a clean clone of 6f6f423 with an empty HOME (the run README's table comes fro
 
 | pin | direction | range | description |
 |---|---|---|---|
-| inp | input | vss to vdd; rated 0.4 to 0.9 vdd (see Input range) | non-inverting input: the gates of the P stage's input pfets, 12 um x 0.5 um |
+| inp | input | vss to vdd; rated mid-supply +-50 mV (see Input range) | non-inverting input: the gates of the P stage's input pfets, 12 um x 0.5 um |
 | inm | input | as inp | inverting input; tie to out for a follower |
 | out | output | 10 to 50 pF load (see Load range) | tristate push-pull output, driven only in the rising phase |
 | vdd | supply | 0.45 to 0.55 V | also the n-wells |
@@ -166,18 +166,21 @@ figures and the open items.
 doc/sweeps.md holds these sweeps, each from one run of its `make sweep-...` target on the
 extracted core (build/sweeps), with the run named in each section.
 
-- **Input range.** The follower is rated for inputs from 0.4 to 0.9 vdd: there it holds the
-  specification's 25 mV at tt, ss, 0 C, ff, 70 C and sf, 70 C, each level held for 150 of its own
-  limit cycles (range bench, extracted core, `make sweep-range`). Below 0.4 vdd the floating rail
+- **Input range.** The follower is rated for inputs within 50 mV of mid-supply (0.39 to 0.61 vdd
+  at 0.45 V). There both the settled error and the raw ripple hold at tt, ss, 0 C, ff, 70 C and
+  sf, 70 C: at most 21.9 mV of error (ff, 70 C at mid-supply - 50 mV) and 0.42 mV of ripple
+  (levels bench, extracted core, `make sweep-levels`, build/sweeps/levels.log). At mid-supply
+  + 100 mV (0.72 vdd at 0.45 V) the mean error still holds but the output rings 91.6 mV p-p at
+  ss, 0 C, and at mid-supply - 100 mV the error is 37.6 mV at ff, 70 C (design review V10), so
+  neither end is rated. The range sweep of the mean output alone (range bench, each level held
+  for 150 of its own limit cycles, `make sweep-range`) holds 25 mV from 0.4 to 0.9 vdd at those
+  corners. Below 0.4 vdd the floating rail
   sits low, the leading stage output reaches it before the restore stage switches, and the
   crossing-time gain collapses (6.4 ns/mV at mid-supply, 0.5 ns/mV at 0.1 vdd at tt), so the
   output settles where the down pulse's dead band is crossed: 49.8 mV high at 0.1 vdd at tt and
   118 mV high at ff, 70 C. At 0.2 vdd at tt the output still creeps after 150 cycles (the sweep
   gives no figure) and reached 26.5 mV high after some 400 cycles when that level was run alone
   for longer (doc/failures.md).
-  The range bench judges the mean output only. At ss, 0 C the output rings about the input above
-  mid-supply + 50 mV (92 mV p-p at mid-supply + 100 mV on the slew bench at ss_cold,
-  doc/failures.md), the open item of stability_phases.
 - **Input current.** The mean current into inp over whole limit cycles at mid-supply is
   -0.18 pA at tt (idd bench, iin_pa, whole run; the other corners are not run). Each cycle the input pair's gate
   charge kicks back up to some 43 nA through the benches' 10 kOhm source at tt, which averages out.
