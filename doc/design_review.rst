@@ -11,7 +11,8 @@ covers the case and its result in the whole sign-off run that README's table com
 (extracted core for every bench of the whole OTA), unless the row names another run.
 
 Labels: R for the review's main findings, L for its lesser points, S for the second
-reading, A for the review of the reset phase, V for the review of the first circuit.
+reading, A for the review of the reset phase, V for the review of the first circuit, W for the
+review of the second revision's plan, M and D for the review of the model and of the CI set-up.
 
 Severity: *high* breaks a binding row or the function at some corner, *medium* costs margin or
 hides a failure from a bench, *low* costs time or clarity.
@@ -260,3 +261,80 @@ Review of the first circuit
        way on; four attempts in doc/failures.md.
      - stability_phases (new row, every corner); stability_mismatch; pulse rows
      - missed: 111 % at ss_cold (1.5 % tt, 6.2 % ff_hot, 0.8 % sf_hot)
+   * - V10. The follower rings at the top of its rated input range: 91.6 mV p-p at mid-supply +
+       100 mV at ss_cold on the extracted core, inside the 0.4 to 0.9 vdd then rated.
+     - high
+     - The datasheet now rates mid-supply +-50 mV, where error and ripple hold at every corner of
+       signoff/digota.toml. The flat gain per cycle that would widen it (second revision) is not
+       on main; the ripple row over mid-supply +-100 mV is to come with that circuit.
+     - levels bench (`make sweep-levels`, build/sweeps/levels.log, extracted, tt, ss_cold, ff_hot,
+       sf_hot)
+     - ripple 91.6 mV at ss_cold, mid-supply + 100 mV; 37.6 mV of error at ff_hot, mid-supply -
+       100 mV; within mid-supply +-50 mV at most 21.9 mV and 0.42 mV
+
+Review of the second revision (plan)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 7 27 20 20
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Result now
+   * - W1. A tail kept 4 U_T below vdd at mid-supply + 100 mV leaves the pair 31 mV of Vsg at
+       ss_cold, and at mid-supply - 100 mV the stage outputs stop under the restore trip.
+     - high
+     - Rule 1 states the stack over mid-supply +-50 mV and its price; where it cannot close,
+       G's flatness decides.
+     - open-loop study (benches/study.py, vdd - vsp and vsp - V_sw), doc/budget.md
+     - baseline at ss_cold: vdd - vsp 47 mV at mid-supply, 27 mV at + 50 mV; candidate (a)
+       76 and 46 mV. At ff, 70 C, 0.45 V vsp - V_sw is 2 to 21 mV in every candidate, so the
+       stack does not close there (doc/failures.md)
+   * - W2. A band of 0.25 to 0.6 for G cannot hold the bandwidth row at a 47.8 kHz cycle.
+     - high
+     - Band 0.55 to 1.1 from bandwidth and stability, loads rated from 10 pF.
+     - open-loop study G figures at ss_cold, tt, ff, 70 C, 0.45 V
+     - candidate (a) within 0.54 to 1.17 at ss_cold and tt, 0.06 to 0.16 at ff, 70 C, 0.45 V;
+       no G rows in CI yet, since the present circuit is not the one they guard
+   * - W3. A boost on a fixed trip near the rail answers to the level, not the error.
+     - high
+     - Rule 4: a time-ratio boost timed on a copy that sees the tail's headroom, or
+       degeneration.
+     - candidate (b) of the study, slew bench at ss_cold
+     - seen in transistors: a fixed copy of the tail joined at a few mV at mid-supply + 100 mV
+       and set off a 253 to 406 mV bang-bang cycle; the tracking copy did not join in this
+       layout (doc/failures.md)
+   * - W4. A delay on the same ramp joins too late, and a replica started every phase costs 35 to
+       55 nA at tt.
+     - medium
+     - Replica ramp k times steeper, one gate of load, powered only during a pulse.
+     - candidate (b): idd at tt, study join time
+     - the timer nodes carried 31 to 35 fF of the script's wiring, as much as a stage output;
+       313 nA at tt, 34 nA of it the boost's gates (schematic difference)
+   * - W5. Drivers of the tail's kind spend the budget on gate charge.
+     - medium
+     - Tail and driver lengths chosen together; the drivers' gates a line of the idd split.
+     - idd bench, split by block (benches/idd_split.py), every run of the idd row
+     - present circuit at tt: gates 18.5 nA, pulses 2.1 nA of 172.0 nA; candidates (a) and (c)
+       track the tail with an nfet at L = 0.25 or 0.15 instead of L = 4
+   * - M2. The model's gain and THD depended on how Q(dt) was sampled.
+     - medium
+     - Q(dt) on 20 log-spaced widths from 0.3 to 80 % of t_x; gain and THD again with every other
+       width; Gm at balance printed.
+     - model bench, rows model_grid_gain and model_grid_thd (tt, ss_cold)
+     - scratch runs of the model bench: 3.9 and 3.8 % at tt, 2.6 and 4.3 % at ss_cold (10
+       allowed); Gm 812 nS at tt
+   * - M5. The model dropped the idle driver's leakage at mid-supply.
+     - low
+     - The leakage term is kept at every output level.
+     - model bench, row open_loop_gain
+     - 61.7 dB at tt (62.8 before), model_agreement 18.0 %
+   * - D6. .ci/run needed a Python that pip may write to.
+     - medium
+     - .ci/run installs its packages into a virtual environment under build/, with the system's
+       site packages visible.
+     - .ci/run with the distribution's Python first on the path and an empty HOME
+     - see README (CI)

@@ -96,12 +96,16 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 | `make sweeps` | runs the datasheet sweeps of benches/sweeps.toml (`make sweep-range`, `sweep-load`, `sweep-idd`, `sweep-offset`) into build/sweeps, then writes doc/sweeps.md; outside CI |
 | `make test` | draws the layout, runs the measurement tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make lut-flow` | the look-up logic's digital view (rtl/cm_lut.sv) through the stock OpenROAD flow in build/flow/lut; prints slack_ns and violations |
+| `make study CORNER=ss_cold` | the open-loop study of the signal path at one corner (tt, ss_cold, ff_hot_low): charge per cycle, G, vdd - vsp and the restore's switching level against the input difference at five levels; outside CI, about 5 minutes at ss_cold |
+| `make sweep-levels` | the follower's settled error and raw ripple at mid-supply, +-50 and +-100 mV over the range corners, into build/sweeps/levels.log; outside CI |
 | `make thd` | the transistor follower's THD at ss_cold (100 mVpp, 100 Hz, 10 pF) beside the model's; outside CI, about 3 minutes |
 | `make datasheet` | redraws the datasheet's plots and its table of figures from the last `make test` run |
 | `make layout` | draws the core from cells/*.spice into build/layout/digota.gds (layout/digota_layout.py) and prints its area |
 | `signoff run signoff/digota_core.toml` | DRC, LVS and the extracted follower (row follows_drawn) of the drawn core |
 
-CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with an empty HOME,
+CI (.ci/run) installs what it uses and runs `make test`. Its Python packages (pytest, numpy, klayout) go
+into a virtual environment under build/venv, which the run puts first on the path, so that it
+passes where the distribution's own Python, which refuses pip, comes first. On a clean clone with an empty HOME,
 .ci/run took 19 min 56 s on 8 cores (clone of 6f6f423); the table above comes from that run.
 
 ## Documents
@@ -109,7 +113,7 @@ CI (.ci/run) installs what it uses and runs `make test`. On a clean clone with a
 | file | content |
 |---|---|
 | doc/datasheet.md | the product datasheet: key figures, pins, operating conditions, the table of every figure over the corners, sweeps, model, noise, changes from the published design, plots, layout |
-| doc/budget.md | first-cut and present figures against the plan's budgets |
+| doc/budget.md | first-cut and present figures against the plan's budgets, the supply current split by block, and the second revision's open-loop study |
 | doc/design_review.rst | the review table: failing case, severity, fix, covering test and its result now |
 | doc/corners.md | each block's shortest bench at the crossings of the rated ranges and at the skews, run once outside CI by `python3 doc/corners_table.py` |
 | doc/sweeps.md | input range, load range, supply current over corners and skews, offset over mismatch, on the extracted core; written by `python3 doc/sweeps_table.py` from the logs of `make sweeps` |

@@ -73,3 +73,58 @@ idd_na (`signoff sim` runs on the extracted netlist, and the idd row of the whol
 
 Driver currents with the gates held and out at vdd/2 (benches/drv.sp, schematic): 32 nA up
 and 58 nA down at ss, 0 C; 684 nA up and 637 nA down at tt.
+
+## Second revision: open-loop study
+
+The study compares three ways to a flat gain per cycle G and a wider linear range, each from the
+flat-G attempt of doc/failures.md (input pfets 8 x 3/0.5, tail 2/4, output stacks built alike),
+the baseline below. `make study CORNER=...` runs it (benches/study.py, benches/study.toml): out is
+held at the input level, the difference steps from 1 to 200 mV both ways, and the table gives the
+charge per cycle, G (charge per mV over 10 pF, at 1 mV against zero), vdd - vsp and vsp - V_sw at
+the crossing, V_sw being the stage output at the moment its restore output moves. The runs were
+made on copies of the project under build/ (scratch), on the core drawn by the existing script
+(extracted) except candidate (a), whose split rails that script cannot draw: it ran on the
+schematic with 310 fF of estimated wire loads, against 235 fF extracted for the baseline.
+
+G up / down at mid-supply, +50 mV and -50 mV (band 0.55 to 1.1):
+
+| circuit | ss, 0 C, 0.45 V | tt | ff, 70 C, 0.45 V |
+|---|---|---|---|
+| baseline, extracted | 0.97/1.55, 1.26/1.96, 0.90/1.25 | 0.61/0.58, 0.83/0.79, 0.42/0.39 | 0.05/0.05, 0.10/0.10, 0.02/0.02 |
+| (a) degenerated pair, schematic | 0.96/1.08, 1.00/1.17, 1.00/1.09 | 0.59/0.57, 0.64/0.63, 0.54/0.51 | 0.11/0.11, 0.16/0.16, 0.06/0.06 |
+| (b) time-ratio boost, extracted | 0.67/0.88, 0.89/1.12, 0.56/0.74 | 0.28/0.32, 0.38/0.45, 0.20/0.22 | 0.03/0.03, 0.05/0.05, 0.01/0.01 |
+| (c) faster restore, tracking drivers, extracted | 0.75/0.51, 1.01/0.53, 0.65/0.49 | 0.56/0.52, 0.74/0.63, 0.42/0.40 | 0.07/0.07, 0.11/0.11, 0.03/0.03 |
+
+At ss, 0 C, mid-supply, zero difference, and the charge per cycle at 100 and 200 mV up / down:
+
+| circuit | vdd - vsp | vsp - V_sw | cycle | 100 mV | 200 mV |
+|---|---|---|---|---|---|
+| baseline | 47 mV | 67 mV | 18.4 us | 418 / -531 fC | no whole cycle |
+| (a) | 76 mV | 88 mV | 37.3 us | 630 / -789 fC | 1152 / -1444 fC |
+| (b) | 45 mV | 68 mV | | 377 / -296 fC | 904 fC / no whole cycle |
+| (c) | 51 mV | 99 mV | | 160 / -248 fC | no whole cycle |
+
+The closed loop at ss, 0 C (step, step_phases, slew), tt (idd) and ff, 70 C, 0.45 V (follow),
+beside the present circuit's whole run:
+
+| circuit | bandwidth | overshoot | over eight phases | slew rise / fall | I_dd at tt | follower at ff, 70 C, 0.45 V |
+|---|---|---|---|---|---|---|
+| present circuit, extracted | 7.86 kHz | 15.0 % | 111 % | 2.24 / 2.18 V/ms | 172 nA | 56.9 mV |
+| (a), stacks 1.2x, schematic | 8.84 kHz | 6.9 % | 13.4 % | 1.77 / 1.43 V/ms | 162 nA | 12.3 mV |
+| (b), extracted | 16.5 kHz | 18.9 % | 19.2 % | 2.12 / 0.92 V/ms | 313 nA | 67.8 mV |
+| (c), extracted | 3.74 kHz | 2.8 % | 4.5 % | 0.79 / 0.70 V/ms | 268 nA | 2.97 mV |
+
+The choice is (a), the degenerated pair: its G is flat over the level at ss, 0 C and within 20 %
+of the band at tt, the charge stays linear in the difference to 200 mV, and it holds stability
+over the phases, the bandwidth, the supply current and the follower at ff, 70 C, 0.45 V. The
+boost of (b) hardly joins in this layout, because its timer nodes carry as much wiring as a stage
+output, and (c) gives up bandwidth and slew. (a) is not on main: it misses the slew rows, which
+the present circuit meets, and every candidate misses the band at ff, 70 C, 0.45 V, where the
+restore moves only once both stage outputs have reached the floating rail. Its cells are kept in
+doc/attempts/second_revision_degenerated_pair.md, and doc/failures.md gives the causes.
+
+The idd bench now splits the supply current by block in one transient (benches/idd_split.py).
+The present circuit at tt, extracted (make sim BENCH=idd, build/sim/idd_tt): 172.0 nA in all,
+restore pair 78.4, look-up and rail_b 42.4, tail and pair 30.8, output stacks' gates 18.5,
+pulses 2.1 nA, bodies and the rest 0.01 nA, against the revision's budgets of 40, 30, 60, 20 and
+20 nA and 170 nA in all.

@@ -436,3 +436,58 @@ figures of the measures that did not fail, so that the thd row still gets its fi
 capacitor that doubles the rail at tt is now 7.88 um a side, since the model's C_rail rose from
 117.2 to 128.9 fF with the threshold nodes held in the node bench.
 
+
+## Second revision, open-loop study: three candidates (open)
+The open-loop study (benches/study.py, `make study CORNER=...`) holds out at mid-supply and at
++-50 and +-100 mV, steps the input difference from 1 to 200 mV both ways, and reads the charge
+per cycle, the gain per cycle G (charge per mV over 10 pF, at 1 mV against zero), vdd - vsp and
+the level V_sw at which each restore output moves. Every candidate started from the flat-G
+attempt of the entry above (input pfets 8 x 3/0.5, tail 2/4, stacks built alike); doc/budget.md
+holds the tables. Figures are scratch runs of copies of the project under build/, on the core
+drawn by the existing script unless marked schematic.
+
+The baseline itself fails in a way that the plan did not foresee: at ff, 70 C, 0.45 V its G is
+0.05 at mid-supply against 0.97 at ss, 0 C, because the restore moves at 355 mV while vsp sits at
+360 mV, so both stage outputs reach the rail before either crossing is read and the pulse is
+compressed. At tt it is 0.42 to 0.83 and at ss, 0 C 0.90 to 1.96 over +-50 mV. It draws about
+234 nA at tt.
+
+1. Degenerated pair (rule 4a): two half tails 0.5/4 on rails vspp and vspm, joined by
+   replicas of the input pfets gated by the inputs (2 x 2 x 3/0.5, n-wells on the rails), input
+   pfets 16 x 3/0.5 with their n-wells on their rails, restore threshold stage 0.42/2 and 8/0.5,
+   pull-down current set by an nfet at L = 0.25, which gains on the L = 4 tail from ss, 0 C to
+   tt about as the pull-up pfet does (x 21.8 against x 20.6, DC per um; x 12.9 at L = 0.5).
+   G is flat over the level at ss, 0 C (0.96 to 1.00 up over +-50 mV), 0.51 to 0.64 at tt, and
+   the charge per mV at 200 mV is 86 % of that at 1 mV (baseline 58 %). With the stacks 1.2x
+   (schematic, estimated wire loads of 310 fF): bandwidth 8.84 kHz, overshoot 6.9 %,
+   step_phases 13.4 % (main: 111 %), 162 nA at tt, follower at ff, 70 C, 0.45 V 12.3 mV (main:
+   56.9 mV), but slew 1.77 / 1.43 V/ms. Cause: G came back through a longer t_x (slower half
+   tails, lower restore trip), not through driver current, and slew is the driver current times
+   its duty; a wider drive (1.4x) overshot 30.9 %. At ff, 70 C, 0.45 V G is 0.06 to 0.16: the
+   wide pair has some 74 mV of Vsg there, so vsp sits at V_sw. The cells are kept as an attempt
+   record, doc/attempts/second_revision_degenerated_pair.md. Not on main: it misses slew_rise
+   and slew_fall, which the present circuit meets.
+2. Time-ratio boost (rule 4b): a copy of the tail feeding a 1.5x copy of the pair gated by the
+   lagging input (so that it sees the tail's headroom), a timer node, a detector as the restore
+   threshold stage at half width, and a boost pfet and nfet of some 43 nA at ss, 0 C enabled by
+   a NOR of the detector and both restore outputs. In this layout the boost hardly joins: the
+   copy pair's drains and the script's wiring put 31 to 35 fF on the timer nodes against some
+   58 fF on a stage output, so the timer ramps no faster than the stage. Slew 2.12 / 0.92 V/ms,
+   313 nA at tt, and the core's wiring grew to 519 fF. A copy of the tail that did not see the
+   tail's headroom joined at a few mV at mid-supply + 100 mV and set off a 253 to 406 mV
+   bang-bang cycle (design review W3). Not kept; the timer needs nodes of a few fF, that is the
+   hand-drawn core.
+3. Restore referred to the floating rail (rule 1): a restore powered from vsp cycled at 152 us at
+   ss, 0 C (every stage works at |Vgs| <= vsp, tens of pA per um), and with only its threshold
+   stage on vsp it never left the reset, because vsp is not driven in the reset and a low vsp
+   reads as a crossing. A restore that answers sooner (threshold node set in the reset, only
+   discharged in the rising phase, 8/0.5 nfet) lowers V_sw from 336 to 300 mV at ss, 0 C, and
+   drivers that track the tail (pull-up 1.5/1, pull-down 4/0.15) bring the corner ratio of G
+   from 2.0 to 1.34 up and 0.98 down; but bandwidth 3.7 kHz, slew 0.79 / 0.70 V/ms and 268 nA at
+   tt. A lower V_sw costs about 15 to 20 mV per doubling of the threshold nfet. Not kept.
+Why ff, 70 C, 0.45 V fails in all three: with a tail of L = 4 and a pair of L = 0.5 the pair's
+Vsg at half the tail is 45 to 135 mV there against 180 to 200 mV at ss, 0 C, while V_sw stays near
+0.66 to 0.79 vdd at every corner, so a stack that closes at ss, 0 C leaves no room at ff, 70 C. A
+restore referred to a driven floating rail, or a pair and tail of like lengths, is the way on;
+neither is built. Slew at ss, 0 C needs a faster cycle as well as a wider linear range: one cycle
+moves out by at most G times the linear range, and the drawn wiring halves the cycle.
