@@ -240,3 +240,21 @@ def widths_per_mv(widths):
     for (level, difference), width in widths.items():
         by_level.setdefault(level, []).append((difference, width))
     return {level: width_slope(points) for level, points in by_level.items()}
+
+
+def write_inputs(path, vdd, held):
+    """PWL sources vinp and vinm on srcp and srcm for held (level, difference) pairs in mV.
+
+    Each pair is held hold seconds after the supply ramp (tramp), joined by 1 us edges; the level
+    is from mid-supply and the difference is inp less inm, half on each side.
+    """
+    lines = []
+    for name, node, sign in (("vinp", "srcp", 1), ("vinm", "srcm", -1)):
+        volts = [vdd / 2 + 1e-3 * (level + sign * difference / 2) for level, difference in held]
+        points = [f"0 0 {{tramp}} {volts[0]:.9g}"]
+        for number in range(1, len(volts)):
+            edge = f"tramp+{number}*hold"
+            points.append(f"{{{edge}}} {volts[number - 1]:.9g} {{{edge}+1u}} {volts[number]:.9g}")
+        lines.append(f"{name} {node} 0 pwl({points[0]}\n" + "".join(f"+ {point}\n" for point in points[1:]) + "+ )")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")

@@ -18,7 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import spice
-from pulses import charge, crossing_in, cycles, held_inputs, pulse_of
+from pulses import charge, crossing_in, cycles, held_inputs, pulse_of, write_inputs
 from waveform import MeasureError, column, print_figures, read_data
 
 LEVELS_MV = (0.0, 50.0, -50.0, 100.0, -100.0)
@@ -48,17 +48,7 @@ def segments(differences):
 
 def stimulus(path, vdd, level, differences):
     """PWL inputs around the level: each difference held hold seconds, 1 us edges."""
-    values = segments(differences)
-    lines = []
-    for name, node, sign in (("vinp", "srcp", 1), ("vinm", "srcm", -1)):
-        volts = [vdd / 2 + 1e-3 * (level + sign * difference / 2) for difference in values]
-        points = [f"0 0 {{tramp}} {volts[0]:.9g}"]
-        for number in range(1, len(volts)):
-            edge = f"tramp+{number}*hold"
-            points.append(f"{{{edge}}} {volts[number - 1]:.9g} {{{edge}+1u}} {volts[number]:.9g}")
-        lines.append(f"{name} {node} 0 pwl({points[0]}\n" + "".join(f"+ {point}\n" for point in points[1:]) + "+ )")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_inputs(path, vdd, [(level, difference) for difference in segments(differences)])
 
 
 def rail(data, names):

@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import blocks
 import digota_model
 import spice
-from pulses import held_widths, width_slope, widths_per_mv
+from pulses import held_widths, width_slope, widths_per_mv, write_inputs
 from waveform import MeasureError, print_figures, read_data
 
 # input levels from mid-supply, in mV, by the name that the figures carry
@@ -48,17 +48,7 @@ def segments():
 
 def stimulus(path, vdd):
     """PWL inputs: each segment held hold seconds, 1 us edges, the first ramped with the supply."""
-    waves = {"vinp": ("srcp", 1), "vinm": ("srcm", -1)}
-    lines = []
-    for name, (node, sign) in waves.items():
-        values = [vdd / 2 + 1e-3 * (level + sign * difference / 2) for level, difference in segments()]
-        points = [f"0 0 {{tramp}} {values[0]:.9g}"]
-        for number in range(1, len(values)):
-            edge = f"tramp+{number}*hold"
-            points.append(f"{{{edge}}} {values[number - 1]:.9g} {{{edge}+1u}} {values[number]:.9g}")
-        lines.append(f"{name} {node} 0 pwl({points[0]}\n" + "".join(f"+ {point}\n" for point in points[1:]) + "+ )")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_inputs(path, vdd, segments())
 
 
 def transistor_slopes(where):
