@@ -297,8 +297,8 @@ Review of the second revision (plan)
      - high
      - Band 0.55 to 1.1 from bandwidth and stability, loads rated from 10 pF.
      - open-loop study G figures at ss_cold, tt, ff, 70 C, 0.45 V
-     - candidate (a) within 0.54 to 1.17 at ss_cold and tt, 0.06 to 0.16 at ff, 70 C, 0.45 V;
-       no G rows in CI yet, since the present circuit is not the one they guard
+     - candidate (a): 1.06 to 1.37 at ss_cold, 0.58 to 0.73 at tt, 0.06 to 0.19 at ff, 70 C,
+       0.45 V; no G rows in CI yet, since the present circuit is not the one they guard
    * - W3. A boost on a fixed trip near the rail answers to the level, not the error.
      - high
      - Rule 4: a time-ratio boost timed on a copy that sees the tail's headroom, or

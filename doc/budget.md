@@ -91,7 +91,7 @@ G up / down at mid-supply, +50 mV and -50 mV (band 0.55 to 1.1):
 | circuit | ss, 0 C, 0.45 V | tt | ff, 70 C, 0.45 V |
 |---|---|---|---|
 | baseline, extracted | 0.97/1.55, 1.26/1.96, 0.90/1.25 | 0.61/0.58, 0.83/0.79, 0.42/0.39 | 0.05/0.05, 0.10/0.10, 0.02/0.02 |
-| (a) degenerated pair, schematic | 0.96/1.08, 1.00/1.17, 1.00/1.09 | 0.59/0.57, 0.64/0.63, 0.54/0.51 | 0.11/0.11, 0.16/0.16, 0.06/0.06 |
+| (a) degenerated pair, stacks 1.2x, schematic | 1.06/1.25, 1.11/1.37, 1.11/1.26 | 0.67/0.64, 0.73/0.71, 0.60/0.58 | 0.13/0.13, 0.19/0.18, 0.06/0.06 |
 | (b) time-ratio boost, extracted | 0.67/0.88, 0.89/1.12, 0.56/0.74 | 0.28/0.32, 0.38/0.45, 0.20/0.22 | 0.03/0.03, 0.05/0.05, 0.01/0.01 |
 | (c) faster restore, tracking drivers, extracted | 0.75/0.51, 1.01/0.53, 0.65/0.49 | 0.56/0.52, 0.74/0.63, 0.42/0.40 | 0.07/0.07, 0.11/0.11, 0.03/0.03 |
 
@@ -100,7 +100,7 @@ At ss, 0 C, mid-supply, zero difference, and the charge per cycle at 100 and 200
 | circuit | vdd - vsp | vsp - V_sw | cycle | 100 mV | 200 mV |
 |---|---|---|---|---|---|
 | baseline | 47 mV | 67 mV | 18.4 us | 418 / -531 fC | no whole cycle |
-| (a) | 76 mV | 88 mV | 37.3 us | 630 / -789 fC | 1152 / -1444 fC |
+| (a) | 76 mV | 88 mV | 37.3 us | 688 / -979 fC | 1259 / -1793 fC |
 | (b) | 45 mV | 68 mV | | 377 / -296 fC | 904 fC / no whole cycle |
 | (c) | 51 mV | 99 mV | | 160 / -248 fC | no whole cycle |
 
@@ -114,9 +114,12 @@ beside the present circuit's whole run:
 | (b), extracted | 16.5 kHz | 18.9 % | 19.2 % | 2.12 / 0.92 V/ms | 313 nA | 67.8 mV |
 | (c), extracted | 3.74 kHz | 2.8 % | 4.5 % | 0.79 / 0.70 V/ms | 268 nA | 2.97 mV |
 
-The choice is (a), the degenerated pair: its G is flat over the level at ss, 0 C and within 20 %
-of the band at tt, the charge stays linear in the difference to 200 mV, and it holds stability
-over the phases, the bandwidth, the supply current and the follower at ff, 70 C, 0.45 V. The
+The choice is (a), the degenerated pair: its G is flat over the level at ss, 0 C (1.06 to 1.11 up
+over +-50 mV; with the stacks at 1.0x it was 0.96 to 1.00, inside the band) and inside the band
+at tt, the charge per mV at 200 mV is 86 % of that at 1 mV (baseline 58 %), and it holds
+stability over the phases, the bandwidth, the supply current and the follower at ff, 70 C,
+0.45 V. Its G at ss, 0 C is 1.6 to 2.1 times that at tt, so no driver scale puts both corners
+inside the band. The
 boost of (b) hardly joins in this layout, because its timer nodes carry as much wiring as a stage
 output, and (c) gives up bandwidth and slew. (a) is not on main: it misses the slew rows, which
 the present circuit meets, and every candidate misses the band at ff, 70 C, 0.45 V, where the

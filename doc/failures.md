@@ -453,18 +453,20 @@ compressed. At tt it is 0.42 to 0.83 and at ss, 0 C 0.90 to 1.96 over +-50 mV. I
 234 nA at tt.
 
 1. Degenerated pair (rule 4a): two half tails 0.5/4 on rails vspp and vspm, joined by
-   replicas of the input pfets gated by the inputs (2 x 2 x 3/0.5, n-wells on the rails), input
-   pfets 16 x 3/0.5 with their n-wells on their rails, restore threshold stage 0.42/2 and 8/0.5,
+   replicas of the input pfets gated by the inputs (2 x 2 x 3/0.5), input pfets 16 x 3/0.5
+   (n-wells on vdd: with the wells on the rails ff, 70 C lost its crossing), restore threshold
+   stage 0.42/2 and 8/0.5,
    pull-down current set by an nfet at L = 0.25, which gains on the L = 4 tail from ss, 0 C to
    tt about as the pull-up pfet does (x 21.8 against x 20.6, DC per um; x 12.9 at L = 0.5).
    G is flat over the level at ss, 0 C (0.96 to 1.00 up over +-50 mV), 0.51 to 0.64 at tt, and
    the charge per mV at 200 mV is 86 % of that at 1 mV (baseline 58 %). With the stacks 1.2x
+   G is 1.06 to 1.37 at ss, 0 C and 0.58 to 0.73 at tt; with them
    (schematic, estimated wire loads of 310 fF): bandwidth 8.84 kHz, overshoot 6.9 %,
    step_phases 13.4 % (main: 111 %), 162 nA at tt, follower at ff, 70 C, 0.45 V 12.3 mV (main:
    56.9 mV), but slew 1.77 / 1.43 V/ms. Cause: G came back through a longer t_x (slower half
    tails, lower restore trip), not through driver current, and slew is the driver current times
-   its duty; a wider drive (1.4x) overshot 30.9 %. At ff, 70 C, 0.45 V G is 0.06 to 0.16: the
-   wide pair has some 74 mV of Vsg there, so vsp sits at V_sw. The cells are kept as an attempt
+   its duty; a wider drive (1.4x) overshot 30.9 %. At ff, 70 C, 0.45 V G is 0.06 to 0.19: vsp
+   sits 3 to 15 mV above V_sw there. The cells are kept as an attempt
    record, doc/attempts/second_revision_degenerated_pair.md. Not on main: it misses slew_rise
    and slew_fall, which the present circuit meets.
 2. Time-ratio boost (rule 4b): a copy of the tail feeding a 1.5x copy of the pair gated by the

@@ -8,10 +8,12 @@ schematic with the estimated wire loads that the patch puts into cells/digota.sp
 from the baseline's extraction). doc/failures.md, entry "Second revision, open-loop study",
 gives the figures and the cause of the miss.
 
-Figures of this cut (schematic, scratch runs of `signoff sim` on a copy): G up/down at ss, 0 C
-0.96/1.08 at mid-supply, 1.00/1.17 at +50 mV, 1.00/1.09 at -50 mV with the stacks at 1.0x;
-with the stacks at 1.2x (this patch) bandwidth 8.84 kHz and overshoot 6.9 % at ss_cold,
-step_phases 13.4 %, slew 1.77 / 1.43 V/ms, 162 nA at tt, follower at ff, 70 C, 0.45 V 12.3 mV.
+Figures of this cut (schematic, scratch runs of `signoff sim` and `make study` on a copy): G
+up/down at mid-supply, +50 and -50 mV 1.06/1.25, 1.11/1.37, 1.11/1.26 at ss, 0 C, 0.67/0.64,
+0.73/0.71, 0.60/0.58 at tt and 0.13/0.13, 0.19/0.18, 0.06/0.06 at ff, 70 C, 0.45 V; bandwidth
+8.84 kHz and overshoot 6.9 % at ss_cold, step_phases 13.4 %, slew 1.77 / 1.43 V/ms, 162 nA at
+tt, follower at ff, 70 C, 0.45 V 12.3 mV. With the stacks at 1.0x G at ss, 0 C was 0.96 to 1.17,
+bandwidth 3.07 kHz and overshoot 4.3 %.
 
 ```diff
 diff --git a/cells/degen.spice b/cells/degen.spice
