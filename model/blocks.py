@@ -356,8 +356,12 @@ def stimulus(path, ramp, fall_slope, widths, crossing):
         # M rises first for an up pulse (positive width), P first for a down pulse
         starts = {"fm": time + max(0.0, -width), "fp": time + max(0.0, width)}
         down = time + abs(width) + rise + gap
+        # Release M's output a hundredth of the fall after P's: with the corners of both sources
+        # at one instant, ngspice stopped at a reset ("timestep too small") on the bench with the
+        # rail doubled at tt.
         for name, start in starts.items():
-            points[name] += [(start + moment, level) for moment, level in ramp] + [(down, top), (down + fall, 0)]
+            release = down + (fall / 100 if name == "fm" else 0.0)
+            points[name] += [(start + moment, level) for moment, level in ramp] + [(release, top), (release + fall, 0)]
         cycles.append((time, down + fall + gap, width))
         time = down + fall + 2 * gap
     with open(path, "w") as handle:

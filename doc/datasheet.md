@@ -210,10 +210,13 @@ stage against its input and its own level. rail_b's edges move every node by the
 put on the rail and the outputs. A stage has crossed when its threshold node falls through the
 level at which the restore output switches, and the difference of the crossings, through the
 restore chain's transfer to p and m, is a pulse whose charge Q(dt) goes to the 10 pF load, up and
-down each on its own measured charge curve, which holds the down pulses' late start. The rising
+down each on its own measured charge curve, which holds the down pulses' late start; the charge
+bench samples Q(dt) at 20 log-spaced widths from 0.3 to 80 % of the crossing time, and the model
+bench prints how far the gain and the THD move when every other width is left out (rows
+model_grid_gain and model_grid_thd, 10 % allowed). The rising
 phase ends a measured look-up delay after the later crossing, and the reset pulls both outputs
 down until both threshold nodes are back up and a measured delay has passed. The idle driver's
-leakage is added between pulses. Every parameter comes from block benches of the cells at the
+leakage is added between pulses at every output level, mid-supply included. Every parameter comes from block benches of the cells at the
 corner (model/blocks.py, decks in model/decks/); the charge bench carries every wiring capacitor
 of the drawn core onto its blocks' nodes.
 

@@ -493,3 +493,13 @@ Vsg at half the tail is 45 to 135 mV there against 180 to 200 mV at ss, 0 C, whi
 restore referred to a driven floating rail, or a pair and tail of like lengths, is the way on;
 neither is built. Slew at ss, 0 C needs a faster cycle as well as a wider linear range: one cycle
 moves out by at most G times the linear range, and the drawn wiring halves the cycle.
+
+## Model: the charge bench stopped at a reset with the rail doubled
+With Q(dt) sampled at 20 widths, the phase-chain deck of the pulse_gain bench stopped at tt on
+the copy with the rail doubled ("timestep too small", trouble with node vout#branch) at the
+reset after its widest down pulse, in the whole run of CI. The PWL corners of vfp and vfm fell at
+one instant there; tighter or looser tolerances, half the step limit, maxord = 2, rshunt and the
+trapezoidal rule all stopped at the same instant, while moving vfm's corner by 1 ns ran. The
+stimulus now releases M's output a hundredth of the fall after P's: pulse_gain at tt then gives
+18.3 %, 9.05 % and 9.89 points (rows met, runs build/sim/pg_tt and pg_ss), and the model's
+figures at tt and ss_cold move by under 0.1 % (build/sim/model_fix).
