@@ -29,13 +29,15 @@ ports, the phases and the changes from the published design.
 
 The table below is written by `python3 doc/results_table.py` from `spec/values.csv` of the
 whole sign-off run that `make test` makes (build/signoff/digota/spec/), here .ci/run on a clean
-clone of 6f6f423 with an empty HOME. Every bench of the whole OTA simulates the netlist extracted
+clone of c1884ca with an empty HOME and the distribution's Python first on the path. Every bench of the whole OTA simulates the netlist extracted
 from the drawn core (source "extracted"); the lut bench runs the look-up's schematic; "model" is
 the discrete-time model of the switching law fitted to block benches of the cells at the same
 corner (model/); "digital view" is the look-up logic's SystemVerilog view in Icarus and, routed,
 through the stock OpenROAD flow. Every row that is missed stands in signoff/pending with its
 reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside the model's
-2.30 %). The datasheet rates the input and load ranges from the sweeps of doc/sweeps.md.
+2.25 %). The datasheet rates the input range from the levels sweep (`make sweep-levels`) and the
+load range from the sweeps of doc/sweeps.md. The second revision of the signal path is studied
+(doc/budget.md) but not on main; signoff/pending says why.
 
 <!-- results begin -->
 | row | limit | figure | where | source | status |
@@ -47,9 +49,9 @@ reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside 
 | startup_yield | >= 0.95  | 1 | ss_cold, mean of 40 samples | extracted | met |
 | offset_sigma | <= 8 mV | 6.02 | tt, sigma of 40 samples | extracted | met |
 | supply_rejection | <= 3.2 mV | 0.405 | tt | extracted | met |
-| thd | <= 2 % | 2.3 | ss_cold | model | missed (see signoff/pending) |
+| thd | <= 2 % | 2.25 | ss_cold | model | missed (see signoff/pending) |
 | low_supply_follower | <= 25 mV | 19.3 | tt vdd=0.4 | extracted | met, stretch |
-| open_loop_gain | >= 40 dB | 62.8 | tt | model | met, stretch |
+| open_loop_gain | >= 40 dB | 61.7 | tt | model | met, stretch |
 | follows_typical | <= 25 mV | 5.16 | tt | extracted | met |
 | follows | <= 25 mV | 5.16, 1.28, 21.9, 3.98 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | stability | <= 20 % | 7.08, 15, 6.12, 2.42 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
@@ -63,7 +65,7 @@ reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside 
 | lut_flow_function | <= 0  | 0 | tt | digital view, routed | met |
 | lut_flow_reset | <= 0  | 0 | tt | digital view, routed | met |
 | model_slew_fall | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
-| model_slew_fall_typical | >= 2 V/ms | 17.7 | tt | model | met |
+| model_slew_fall_typical | >= 2 V/ms | 17.6 | tt | model | met |
 | follow_ripple | <= 5 mV | 0.576, 0.153, 0.952, 0.281 | tt, ss_cold, ff_hot, sf_hot | extracted | met |
 | follows_hot_low_supply | <= 25 mV | 56.9 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
 | startup_hot_low_supply | >= 1  | 0 | ff_hot vdd=0.45 | extracted | missed (see signoff/pending) |
@@ -76,9 +78,11 @@ reason, and so does the transistor THD of `make thd` (2.29 % at ss_cold, beside 
 | slew_rise_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
 | slew_fall_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
 | stability_phases | <= 20 % | 1.45, 111, 6.17, 0.782 | tt, ss_cold, ff_hot, sf_hot | extracted | missed (see signoff/pending) |
-| model_pulse_gain | <= 25 % | 19.1, 14.9 | tt, ss_cold | model against extracted | met |
-| model_pulse_gain_rail2 | <= 25 % | 9.91, 14.3 | tt, ss_cold | model against extracted | met |
-| model_rail_shift | <= 10 pp | 9.78, 0.743 | tt, ss_cold | model against extracted | met |
+| model_pulse_gain | <= 25 % | 18.3, 15 | tt, ss_cold | model against extracted | met |
+| model_pulse_gain_rail2 | <= 25 % | 9.05, 14.5 | tt, ss_cold | model against extracted | met |
+| model_rail_shift | <= 10 pp | 9.89, 0.682 | tt, ss_cold | model against extracted | met |
+| model_grid_gain | <= 10 % | 3.93, 2.63 | tt, ss_cold | model | met |
+| model_grid_thd | <= 10 % | 3.91, 4.31 | tt, ss_cold | model | met |
 <!-- results end -->
 
 ## Using it
@@ -106,7 +110,9 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 CI (.ci/run) installs what it uses and runs `make test`. Its Python packages (pytest, numpy, klayout) go
 into a virtual environment under build/venv, which the run puts first on the path, so that it
 passes where the distribution's own Python, which refuses pip, comes first. On a clean clone with an empty HOME,
-.ci/run took 19 min 56 s on 8 cores (clone of 6f6f423); the table above comes from that run.
+.ci/run took 33 min 4 s on 8 cores (clone of c1884ca), over the 30 minutes aimed at: the model
+bench now runs the THD twice (rows model_grid_gain and model_grid_thd) and the charge bench holds
+20 widths, which doubles the pulse_gain bench; the table above comes from that run.
 
 ## Documents
 

@@ -127,7 +127,7 @@ restore moves only once both stage outputs have reached the floating rail. Its c
 doc/attempts/second_revision_degenerated_pair.md, and doc/failures.md gives the causes.
 
 The idd bench now splits the supply current by block in one transient (benches/idd_split.py).
-The present circuit at tt, extracted (make sim BENCH=idd, build/sim/idd_tt): 172.0 nA in all,
+The present circuit at tt, extracted (idd bench of the whole run of c1884ca): 172.0 nA in all,
 restore pair 78.4, look-up and rail_b 42.4, tail and pair 30.8, output stacks' gates 18.5,
 pulses 2.1 nA, bodies and the rest 0.01 nA, against the revision's budgets of 40, 30, 60, 20 and
 20 nA and 170 nA in all.

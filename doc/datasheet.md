@@ -10,7 +10,7 @@ floating rails is turned into charge on the output.
 
 Every figure here names its source (extracted: the netlist extracted from the drawn core;
 schematic; model) and its run. Unless said otherwise the run is the whole sign-off, `make test`,
-on a clean clone of 6f6f423 with an empty HOME (the run README's table comes from).
+on a clean clone of c1884ca with an empty HOME (the run README's table comes from).
 
 ## Key figures (extracted, whole run, unless marked)
 
@@ -24,8 +24,8 @@ on a clean clone of 6f6f423 with an empty HOME (the run README's table comes fro
 | supply step 0.45 to 0.55 V, output move | 0.41 mV | tt, input fixed at 0.25 V |
 | start-up yield | 40 of 40 | ss, 0 C, 0.45 V, mismatch samples |
 | limit cycle | 961 kHz / 4.9 MHz | tt / ff_hot |
-| THD, 100 mVpp at 100 Hz | 2.30 % (model), 2.29 % (extracted, `make thd`) | ss, 0 C, 0.45 V |
-| input-referred noise, 1 Hz to 5 kHz | 31 / 121 uV rms (model estimate) | tt / ss, 0 C |
+| THD, 100 mVpp at 100 Hz | 2.25 % (model), 2.29 % (extracted, `make thd` on the circuit of 6f6f423, unchanged since) | ss, 0 C, 0.45 V |
+| input-referred noise, 1 Hz to 5 kHz | 31 / 120 uV rms (model estimate) | tt / ss, 0 C |
 | core area | 1441 um2 (55.1 x 26.2 um) | `make layout` |
 
 ## Pins
@@ -65,9 +65,9 @@ bench runs the look-up's schematic.
 | startup_yield | share of mismatch samples whose limit cycle starts from a supply ramp and whose follower then holds a mid-supply input within 25 mV (38 of 40) (ss_cold, mean of 40 samples) | 1 |  | 1 |  | >= 0.95 | extracted | met |
 | offset_sigma | standard deviation of the untrimmed follower offset at mid-supply (tt, sigma of 40 samples) | 6.02 | 6.02 | 6.02 | mV | <= 8 | extracted | met |
 | supply_rejection | move of the settled follower output for a supply step from 0.45 to 0.55 V, input fixed at 0.25 V (30 dB) (tt) | 0.405 | 0.405 | 0.405 | mV | <= 3.2 | extracted | met |
-| thd | follower THD at 100 mVpp, 100 Hz around mid-supply, 10 pF (ss_cold) | 2.3 |  | 2.3 | % | <= 2 | model | missed |
+| thd | follower THD at 100 mVpp, 100 Hz around mid-supply, 10 pF (ss_cold) | 2.25 |  | 2.25 | % | <= 2 | model | missed |
 | low_supply_follower | the follower works at 0.4 V: worst settled error over its three input levels (tt vdd=0.4) | 19.3 | 19.3 | 19.3 | mV | <= 25 (stretch) | extracted | met |
-| open_loop_gain | open-loop DC gain (tt) | 62.8 | 62.8 | 62.8 | dB | >= 40 (stretch) | model | met |
+| open_loop_gain | open-loop DC gain (tt) | 61.7 | 61.7 | 61.7 | dB | >= 40 (stretch) | model | met |
 | follows_typical | unity follower into 10 pF after a supply ramp: worst \|mean(out) - in\| over whole limit cycles at mid-supply and mid-supply +-50 mV (tt) | 5.16 | 5.16 | 5.16 | mV | <= 25 | extracted | met |
 | follows | the same follower at every corner (tt, ss_cold, ff_hot, sf_hot) | 1.28 | 5.16 | 21.9 | mV | <= 25 | extracted | met |
 | stability | worst overshoot of 10 mV follower steps, up and down, at mid-supply and mid-supply +-50 mV, read on the raw output (tt, ss_cold, ff_hot, sf_hot) | 2.42 | 7.08 | 15 | % | <= 20 | extracted | met |
@@ -81,7 +81,7 @@ bench runs the look-up's schematic.
 | lut_flow_function | wrong outputs of the routed look-up logic against the view's self-checking bench, every input state and transition (tt) | 0 | 0 | 0 |  | <= 0 | digital view, routed | met |
 | lut_flow_reset | outputs of the routed look-up logic still unknown once its inputs have agreed from an unknown power-up state (tt) | 0 | 0 | 0 |  | <= 0 | digital view, routed | met |
 | model_slew_fall | 20-80 % slope of the model follower's falling 200 mV step centred on mid-supply, 10 pF | | | | V/ms | >= 2 | | no figure in the run |
-| model_slew_fall_typical | 20-80 % slope of the model follower's falling 200 mV step centred on mid-supply, 10 pF (tt) | 17.7 | 17.7 | 17.7 | V/ms | >= 2 | model | met |
+| model_slew_fall_typical | 20-80 % slope of the model follower's falling 200 mV step centred on mid-supply, 10 pF (tt) | 17.6 | 17.6 | 17.6 | V/ms | >= 2 | model | met |
 | follow_ripple | raw peak-to-peak output over the last 10 limit cycles of each follower level (tt, ss_cold, ff_hot, sf_hot) | 0.153 | 0.576 | 0.952 | mV | <= 5 | extracted | met |
 | follows_hot_low_supply | the follower at ff, 70 C, 0.45 V: worst settled error over its three input levels (ff_hot vdd=0.45) | 56.9 |  | 56.9 | mV | <= 25 | extracted | missed |
 | startup_hot_low_supply | start-up from a supply ramp at ff, 70 C, 0.45 V, nominal devices (ff_hot vdd=0.45) | 0 |  | 0 |  | >= 1 | extracted | missed |
@@ -94,9 +94,11 @@ bench runs the look-up's schematic.
 | slew_rise_mismatch | slew_rise over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
 | slew_fall_mismatch | slew_fall over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
 | stability_phases | stability's 10 mV steps at mid-supply + 50 mV, four up and four down, each 0.3 of a limit cycle later than the one before (tt, ss_cold, ff_hot, sf_hot) | 0.782 | 1.45 | 111 | % | <= 20 | extracted | missed |
-| model_pulse_gain | worst \|model - transistors\| / transistors of the open-loop pulse width per mV at mid-supply and +-50 mV, out held (tt, ss_cold) | 14.9 | 19.1 | 19.1 | % | <= 25 | model against extracted | met |
-| model_pulse_gain_rail2 | model_pulse_gain with a sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the extracted netlist (tt, ss_cold) | 9.91 | 9.91 | 14.3 | % | <= 25 | model against extracted | met |
-| model_rail_shift | worst over the three levels of \|model shift - transistor shift\|, each shift the change of the pulse width per mV, in %, when the kit capacitor doubles the rail (tt, ss_cold) | 0.743 | 9.78 | 9.78 | pp | <= 10 | model against extracted | met |
+| model_pulse_gain | worst \|model - transistors\| / transistors of the open-loop pulse width per mV at mid-supply and +-50 mV, out held (tt, ss_cold) | 15 | 18.3 | 18.3 | % | <= 25 | model against extracted | met |
+| model_pulse_gain_rail2 | model_pulse_gain with a sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the extracted netlist (tt, ss_cold) | 9.05 | 9.05 | 14.5 | % | <= 25 | model against extracted | met |
+| model_rail_shift | worst over the three levels of \|model shift - transistor shift\|, each shift the change of the pulse width per mV, in %, when the kit capacitor doubles the rail (tt, ss_cold) | 0.682 | 9.89 | 9.89 | pp | <= 10 | model against extracted | met |
+| model_grid_gain | \|gain with every other width of Q(dt) / gain with all 20 - 1\|, model open-loop DC gain at balance (tt, ss_cold) | 2.63 | 3.93 | 3.93 | % | <= 10 | model | met |
+| model_grid_thd | \|THD with every other width of Q(dt) / THD with all 20 - 1\|, the thd row's 100 mVpp, 100 Hz sine (tt, ss_cold) | 3.91 | 3.91 | 4.31 | % | <= 10 | model | met |
 <!-- figures end -->
 
 ## Operation
@@ -192,7 +194,10 @@ extracted core (build/sweeps), with the run named in each section.
   Below 10 pF the gain per cycle, which goes as 1 / C_L, passes the value at which the sampled
   loop rings: 5 pF overshoots 46.5 % at tt and 622 % at ss, 0 C, and 2 pF does not settle
   (design review V7).
-- **Supply current.** 172 nA at tt, 7.1 nA at ss, 0 C, 0.45 V, 1151 nA at ff, 70 C, 0.55 V,
+- **Supply current.** At tt the idd bench splits the 172.0 nA by block in one transient: the
+  restore pair 78.4 nA, the look-up with rail_b 42.4 nA, the tail and pair 30.8 nA, the output
+  stacks' gates 18.5 nA and the pulses 2.1 nA (whole run). Over corners (`make sweep-idd`):
+  172 nA at tt, 7.1 nA at ss, 0 C, 0.45 V, 1151 nA at ff, 70 C, 0.55 V,
   455 nA at ff, 70 C, 0.45 V, 48.3 nA at sf, 70 C and 2.8 nA at sf, 0 C (0.45 V); at fs the
   follower does not settle (skew_fs).
 - **Offset.** Over 40 mismatch samples: sigma 6.02 mV at tt (whole run), 0.34 mV mean with a
@@ -227,20 +232,22 @@ unless named transistors):
 
 | figure | tt | ss_cold |
 |---|---|---|
-| THD, 100 mVpp at 100 Hz, % | 0.160 | 2.30 |
-| open-loop DC gain, dB | 62.8 | 67.2 |
+| THD, 100 mVpp at 100 Hz, % | 0.159 | 2.25 |
+| open-loop DC gain, dB | 61.7 | 70.8 |
+| Gm at balance, nS | 811 | 77.2 |
 | bandwidth, 10 mV step, kHz | 67.7 | 5.55 |
 | bandwidth, transistors (extracted core), kHz | 82.5 | 7.86 |
 | bandwidth error, % | 18.0 | 29.4 |
-| slew rise / fall, V/ms | 33.6 / 17.7 | none (does not settle at mid-supply + 100 mV) |
-| pulse width per mV at mid-supply, ns | 6.33 | 190 |
+| slew rise / fall, V/ms | 33.3 / 17.6 | none (does not settle at mid-supply + 100 mV) |
+| pulse width per mV at mid-supply, ns | 6.31 | 191 |
 | limit cycle, kHz | 992 | 50.7 |
-| input-referred noise, 1 Hz to 5 kHz, uV rms | 31.0 | 121 |
+| input-referred noise, 1 Hz to 5 kHz, uV rms | 31.1 | 120 |
+| gain / THD moved by a halved Q(dt) grid, % | 3.93 / 3.91 | 2.63 / 4.31 |
 
 At tt the model's limit cycle runs at 0.99 MHz against about 0.86 MHz on the transistors (the
-step deck's probe), and its bandwidth agrees within 18 %. At ss, 0 C the model's THD, 2.30 %,
+step deck's probe), and its bandwidth agrees within 18 %. At ss, 0 C the model's THD, 2.25 %,
 sits beside the transistors' 2.29 % and misses the specification's 2 %; its down pulses start
-1.19 us late on the charge bench, against 1.34 us on the extracted core's pulse bench. There
+some 1.2 us late on the charge bench, against 1.34 us on the extracted core's pulse bench. There
 the model follower does not settle with its input at mid-supply + 100 mV, where its pulse gain
 is about 720 ns/mV, so it gives no slew figure; the transistors ring there too (92 mV p-p on
 the slew bench, run build/slew_ss_cold), but steadily, so their mean settles.
@@ -256,16 +263,16 @@ which the model sees only through that netlist, and runs both again. Figures in 
 | figure | tt | ss_cold |
 |---|---|---|
 | transistors, mid-supply / +50 mV / -50 mV | 6.39 / 9.41 / 4.40 | 218 / 381 / 161 |
-| model | 6.52 / 8.76 / 5.24 | 192 / 324 / 149 |
-| worst error, % (25 allowed) | 19.1 | 14.9 |
+| model | 6.46 / 8.68 / 5.20 | 190 / 324 / 147 |
+| worst error, % (25 allowed) | 18.3 | 15.0 |
 | C_rail of the model, plain / doubled, fF | 128.9 / 257.8 | 49.7 / 99.5 |
 | kit capacitor, um | 7.88 x 7.88 | 4.48 x 4.48 |
 | transistors, rail doubled | 7.32 / 10.07 / 5.57 | 224 / 382 / 169 |
-| model, rail doubled | 7.24 / 9.38 / 6.12 | 197 / 328 / 158 |
-| worst error, rail doubled, % | 9.9 | 14.3 |
+| model, rail doubled | 7.18 / 9.30 / 6.07 | 196 / 327 / 156 |
+| worst error, rail doubled, % | 9.05 | 14.5 |
 | shift with the rail doubled, transistors, % | 14.5 / 7.0 / 26.6 | 2.5 / 0.3 / 5.4 |
-| shift with the rail doubled, model, % | 11.0 / 7.0 / 16.8 | 3.0 / 1.0 / 5.9 |
-| worst shift difference, points (10 allowed) | 9.8 | 0.7 |
+| shift with the rail doubled, model, % | 11.2 / 7.1 / 16.7 | 3.1 / 1.0 / 5.8 |
+| worst shift difference, points (10 allowed) | 9.89 | 0.68 |
 
 The model now follows the transistors within the specification's 25 % at both corners, with the
 rail doubled too, and its shift with the rail within 10 points. Its largest miss is at
@@ -279,9 +286,10 @@ crossing, gives a timing error of each crossing. Both are carried into the model
 seeded random timing error each cycle (54 ns rms at ss_cold).
 
 `make thd` runs the transistor follower with the same sine at ss_cold (benches/thd.sp) beside
-the model: 2.29 % on the extracted core against the model's 2.30 % (whole run). Both miss the
-specification's 2 %. The transistors' down pulses start 1.34 us late, and the model, whose down
-pulses start 1.19 us late, follows that dead band (the model before its R4 change gave
+the model: 2.29 % on the extracted core (`make thd` on the circuit of 6f6f423, unchanged since)
+against the model's 2.25 % (whole run). Both miss the specification's 2 %. The transistors' down
+pulses start 1.34 us late, and the model, whose down pulses start some 1.2 us late, follows that
+dead band (the model before its R4 change gave
 1.08 % with a dead band of 0.62 us and 2.39 % with 1.34 us, without jitter).
 A narrower dead band brings the transistors to 1.42 to 1.52 %, but breaks the stability row at
 ss, 0 C, because the dead band is what holds the gain per cycle at the top of the signal window
@@ -292,7 +300,9 @@ ss, 0 C, because the dead band is what holds the gain per cycle at the top of th
 Drawn by `make datasheet` (doc/plots.py for the waveforms and the offset histogram, from the
 whole run's build/signoff/digota/spec; doc/model_plots.py for the model against the transistors,
 from the same run's model bench and `make thd`; layout/plot_layout.py for the layout), from the
-clean clone of 6f6f423, with `make thd` run there after it.
+clean clone of 6f6f423, with `make thd` run there after it. They were not redrawn from the run of
+c1884ca: the circuit is unchanged since, and the model's THD at ss, 0 C moved from 2.30 to
+2.25 % and its gain at tt from 62.8 to 61.7 dB.
 
 | plot | content |
 |---|---|
