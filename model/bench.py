@@ -97,16 +97,18 @@ def model_figures(parameters):
         return {"gain_db": 20 * math.log10(found["gain"]), "gm_ns": 1e9 * found["gm"],
                 "ns_per_mv": 1e6 * digota_model.pulse_per_volt(quiet), "f_lc_khz": 1e-3 / quiet.period()}
 
-    # gain and THD again with every other width of Q(dt): the grid must not set them
+    # Gain and THD again with every other width of Q(dt), against the figures above: the
+    # coarse follower starts from the same seed as the one that gave thd_pct, so both see the
+    # same jitter draws.
     def grid():
+        if "thd_pct" not in figures or "gain_db" not in figures:
+            raise digota_model.ParameterError("no THD or gain with the whole grid to compare with")
         coarse = halved_grid(parameters)
         coarse_quiet = digota_model.Follower(coarse, phase_map=quiet.map)
         coarse_noisy = digota_model.Follower(coarse, jitter=jitter, phase_map=quiet.map)
-        fine_gain = digota_model.open_loop_gain(quiet)["gain"]
-        coarse_gain = digota_model.open_loop_gain(coarse_quiet)["gain"]
-        fine_thd, coarse_thd = sine_thd(noisy), sine_thd(coarse_noisy)
-        return {"grid_gain_shift_pct": 100 * abs(coarse_gain / fine_gain - 1),
-                "grid_thd_shift_pct": 100 * abs(coarse_thd / fine_thd - 1)}
+        coarse_db = 20 * math.log10(digota_model.open_loop_gain(coarse_quiet)["gain"])
+        return {"grid_gain_shift_pct": 100 * abs(10 ** ((coarse_db - figures["gain_db"]) / 20) - 1),
+                "grid_thd_shift_pct": 100 * abs(sine_thd(coarse_noisy) / figures["thd_pct"] - 1)}
 
     failed = []
     for measure in (step, slew, thd, gain, grid):
