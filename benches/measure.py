@@ -71,10 +71,8 @@ def window_levels(data, average=20, ripple=10, drift=0.5e-3, tolerance=1e-3):
         first, last = whole_cycles(edges, start, stop, ripple)
         window = (time >= first) & (time <= last)
         figures[f"ripple_{name}_mv"] = 1e3 * float(np.ptp(out[window]))
-        try:
-            settled_out = held_level(time, out, edges, start, stop, average, drift)[0]
-        except MeasureError as error:
-            print(f"levels: input {millivolts:+d} mV: {error}", file=sys.stderr)
+        settled_out = settled_or_none(time, out, edges, (start, stop), average, drift, f"levels: input {millivolts:+d} mV")
+        if settled_out is None:
             continue
         figures[f"err_{name}_mv"] = 1e3 * (settled_out - level)
         errors.append(abs(figures[f"err_{name}_mv"]))
@@ -82,6 +80,15 @@ def window_levels(data, average=20, ripple=10, drift=0.5e-3, tolerance=1e-3):
     if len(errors) == len(WINDOW_LEVELS_MV):
         figures["err_mv"] = max(errors)
     return figures
+
+
+def settled_or_none(time, wave, edges, window, average, drift, label):
+    """held_level's mean over the window, or None with the reason on stderr if it has not settled."""
+    try:
+        return held_level(time, wave, edges, window[0], window[1], average, drift)[0]
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return None
 
 
 def held_level(time, wave, edges, start, stop, average, drift):
@@ -190,10 +197,8 @@ def input_range(data, average=10, drift=0.5e-3, tolerance=1e-3):
                            f"{len(expected)} from {expected[0]:.4g} to {expected[-1]:.4g} V expected")
     figures = {}
     for share, (start, stop, level) in zip(RANGE_LEVELS, levels):
-        try:
-            settled_out = held_level(time, out, edges, start, stop, average, drift)[0]
-        except MeasureError as error:
-            print(f"range: input {share:.1f} vdd: {error}", file=sys.stderr)
+        settled_out = settled_or_none(time, out, edges, (start, stop), average, drift, f"range: input {share:.1f} vdd")
+        if settled_out is None:
             continue
         figures[f"err_{round(100 * share)}_mv"] = 1e3 * (settled_out - level)
     if len(figures) == len(RANGE_LEVELS):
