@@ -325,8 +325,9 @@ Review of the second revision (plan)
      - Q(dt) on 20 log-spaced widths from 0.3 to 80 % of t_x; gain and THD again with every other
        width; Gm at balance printed.
      - model bench, rows model_grid_gain and model_grid_thd (tt, ss_cold)
-     - scratch runs of the model bench: 3.9 and 3.8 % at tt, 2.6 and 4.3 % at ss_cold (10
-       allowed); Gm 812 nS at tt
+     - model bench after the grid check took the same jitter draws for both grids
+       (build/sim/model_grid, commit 1dc3515): gain 3.93 and THD 4.13 % at tt, 2.63 and 4.98 %
+       at ss_cold (10 allowed); Gm 811 nS at tt
    * - M5. The model dropped the idle driver's leakage at mid-supply.
      - low
      - The leakage term is kept at every output level.

@@ -85,6 +85,11 @@ load range from the sweeps of doc/sweeps.md. The second revision of the signal p
 | model_grid_thd | <= 10 % | 3.91, 4.31 | tt, ss_cold | model | met |
 <!-- results end -->
 
+Since that run one measurement changed: the model's halved-grid THD now starts from the same
+jitter draws as thd_pct (commit 1dc3515), and the model bench at tt and ss_cold then gives
+model_grid_thd 4.13 and 4.98 % (build/sim/model_grid, `signoff sim`); every other figure is
+unchanged.
+
 ## Using it
 
 You need ngspice 45, the sky130A PDK under $PDK_ROOT, Magic and Netgen, Icarus Verilog, Yosys,

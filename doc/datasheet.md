@@ -174,7 +174,10 @@ extracted core (build/sweeps), with the run named in each section.
   (levels bench, extracted core, `make sweep-levels`, build/sweeps/levels.log). At mid-supply
   + 100 mV (0.72 vdd at 0.45 V) the mean error still holds but the output rings 91.6 mV p-p at
   ss, 0 C, and at mid-supply - 100 mV the error is 37.6 mV at ff, 70 C (design review V10), so
-  neither end is rated. The range sweep of the mean output alone (range bench, each level held
+  neither end is rated. The rating rests on nominal devices: over 20 mismatch samples at ss,
+  0 C the 10 mV steps at mid-supply + 50 mV overshoot more than 20 % in 18 (stability_mismatch),
+  so a sample's output can ring at the top of this range too, and the skews sf at 0 C and fs are
+  not rated (doc/corners.md). The range sweep of the mean output alone (range bench, each level held
   for 150 of its own limit cycles, `make sweep-range`) holds 25 mV from 0.4 to 0.9 vdd at those
   corners. Below 0.4 vdd the floating rail
   sits low, the leading stage output reaches it before the restore stage switches, and the
