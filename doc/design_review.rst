@@ -291,14 +291,16 @@ Review of the second revision (plan)
        G's flatness decides.
      - open-loop study (benches/study.py, vdd - vsp and vsp - V_sw), doc/budget.md
      - baseline at ss_cold: vdd - vsp 47 mV at mid-supply, 27 mV at + 50 mV; candidate (a)
-       76 and 46 mV. At ff, 70 C, 0.45 V vsp - V_sw is 2 to 21 mV in every candidate, so the
-       stack does not close there (doc/failures.md)
+       76 and 46 mV (join well floating). At ff, 70 C, 0.45 V vsp - V_sw is 2 to 21 mV in every
+       candidate, so the stack does not close there; closed on the drawn core, (a)'s cycle at
+       ss_cold, mid-supply + 100 mV is set by its half tails in triode (vdd - vsp about 25 mV),
+       which sets slew (doc/failures.md, doc/budget.md "Closed on the drawn core")
    * - W2. A band of 0.25 to 0.6 for G cannot hold the bandwidth row at a 47.8 kHz cycle.
      - high
      - Band 0.55 to 1.1 from bandwidth and stability, loads rated from 10 pF.
      - open-loop study G figures at ss_cold, tt, ff, 70 C, 0.45 V
-     - candidate (a): 1.06 to 1.37 at ss_cold, 0.58 to 0.73 at tt, 0.06 to 0.19 at ff, 70 C,
-       0.45 V; no G rows in CI yet, since the present circuit is not the one they guard
+     - candidate (a), join well floating: 1.06 to 1.37 at ss_cold, 0.58 to 0.73 at tt, 0.06 to
+       0.19 at ff, 70 C, 0.45 V (to be taken again with the well on vdd); no G rows in CI yet, since the present circuit is not the one they guard
    * - W3. A boost on a fixed trip near the rail answers to the level, not the error.
      - high
      - Rule 4: a time-ratio boost timed on a copy that sees the tail's headroom, or
@@ -319,7 +321,9 @@ Review of the second revision (plan)
      - Tail and driver lengths chosen together; the drivers' gates a line of the idd split.
      - idd bench, split by block (benches/idd_split.py), every run of the idd row
      - present circuit at tt: gates 18.5 nA, pulses 2.1 nA of 172.0 nA; candidates (a) and (c)
-       track the tail with an nfet at L = 0.25 or 0.15 instead of L = 4
+       track the tail with an nfet at L = 0.25 or 0.15 instead of L = 4; (a)'s second cut, with
+       stacks 1.5x for slew, spends 44.8 nA on gates and 10.5 nA on pulses of 274.7 nA (drawn
+       core, scratch run, doc/attempts/second_revision_2.md)
    * - M2. The model's gain and THD depended on how Q(dt) was sampled.
      - medium
      - Q(dt) on 20 log-spaced widths from 0.3 to 80 % of t_x; gain and THD again with every other

@@ -126,6 +126,38 @@ the present circuit meets, and every candidate misses the band at ff, 70 C, 0.45
 restore moves only once both stage outputs have reached the floating rail. Its cells are kept in
 doc/attempts/second_revision_degenerated_pair.md, and doc/failures.md gives the causes.
 
+### Closed on the drawn core
+
+The rows above for (a) were taken with the join's n-well floating (its cell had no vdd port).
+The layout script now draws a pair with two sources, and (a) was closed on the extraction (315 fF
+of wiring), then changed one step at a time; scratch runs on copies under build/, step and slew
+benches at ss_cold, idd bench at tt (doc/failures.md, "Second revision, degenerated pair closed
+on the drawn core"):
+
+| cut, drawn core | bandwidth | overshoot | slew rise / fall | I_dd at tt |
+|---|---|---|---|---|
+| (a), join well on vdd | 2.68 kHz | 5.2 % | 1.69 / 1.20 V/ms | 161.3 nA |
+| + reset pull-up of the restore's threshold node | 2.92 kHz | 31.9 % | 1.76 / 2.07 V/ms | |
+| + rails equalized in the reset | 4.31 kHz | 17.0 % | 1.57 / 2.04 V/ms | |
+| + half tails 0.75/4, stacks 1.25x | 4.31 kHz | 17.5 % | 2.14 / 1.85 V/ms | |
+| + half tails 1/4, stacks 1.5x | 5.17 kHz | 14.1 % | 2.38 / 2.11 V/ms | 274.7 nA |
+| + half tails 1.25/4, stacks 1.75x | 5.46 kHz | 53.0 % | 2.59 / 2.25 V/ms | |
+| + half tails 1.5/4, stacks 2.0x | 8.52 kHz | 77.4 % | 2.74 / 2.54 V/ms | |
+| tails 1/4, stacks 1.5x, schematic with 80 fF of wiring | 4.64 kHz | 4.1 % | 2.33 / 2.04 V/ms | 253 nA (follower bench) |
+| tails 0.6/4, pull-up 2.25x, pull-down 1.8x, restore output stage 0.5x, schematic with 80 fF | 6.88 kHz | 4.7 % | 2.99 / 2.91 V/ms | 195 nA (follower bench) |
+| the same, stacks 0.8x, on a hand-drawn core (145.9 fF), drawn | 15.0 kHz | 12.4 % | 2.90 / 2.05 V/ms | 188.3 nA |
+
+The cut with half tails 1/4 and stacks 1.5x meets bandwidth, stability and slew at ss_cold but
+draws 274.7 nA at tt: restore pair 99.9 (budget 40), look-up and rail_b 58.8 (30), tail and pair
+60.7 (60), gates 44.8 (20), pulses 10.5 nA (20). It is kept as doc/attempts/second_revision_2.md.
+The last row (the third cut, doc/attempts/second_revision_3.md) holds every closed-loop row above
+at ss_cold and 195 nA at tt with the wiring of a hand-drawn core, but its G is not flat: 0.44 to
+1.14 up and down over mid-supply +-50 mV at ss_cold and 0.32 to 0.57 at tt (study at 1 mV).
+On a first hand-drawn core (doc/attempts/second_revision_4.md: 1724 um2, 145.9 fF of wiring, every
+P / M mate within 3.4 %) it holds bandwidth, stability at the four corners and slew at ss_cold in
+188.3 nA at tt (restore 58.6, look-up and rail_b 44.4, tail 47.0, gates 29.9, pulses 8.3 nA),
+with step_phases at 21.0 % and a settled error of 6.7 to 16.1 mV still open.
+
 The idd bench now splits the supply current by block in one transient (benches/idd_split.py).
 The present circuit at tt, extracted (idd bench of the whole run of c1884ca): 172.0 nA in all,
 restore pair 78.4, look-up and rail_b 42.4, tail and pair 30.8, output stacks' gates 18.5,

@@ -458,6 +458,7 @@ compressed. At tt it is 0.42 to 0.83 and at ss, 0 C 0.90 to 1.96 over +-50 mV. I
    stage 0.42/2 and 8/0.5,
    pull-down current set by an nfet at L = 0.25, which gains on the L = 4 tail from ss, 0 C to
    tt about as the pull-up pfet does (x 21.8 against x 20.6, DC per um; x 12.9 at L = 0.5).
+   The figures of this item were taken with the join's n-well floating (next entry).
    G is flat over the level at ss, 0 C (0.96 to 1.00 up over +-50 mV), 0.51 to 0.64 at tt, and
    the charge per mV at 200 mV is 86 % of that at 1 mV (baseline 58 %). With the stacks 1.2x
    G is 1.06 to 1.37 at ss, 0 C and 0.58 to 0.73 at tt; with them
@@ -493,6 +494,86 @@ Vsg at half the tail is 45 to 135 mV there against 180 to 200 mV at ss, 0 C, whi
 restore referred to a driven floating rail, or a pair and tail of like lengths, is the way on;
 neither is built. Slew at ss, 0 C needs a faster cycle as well as a wider linear range: one cycle
 moves out by at most G times the linear range, and the drawn wiring halves the cycle.
+
+## Second revision, degenerated pair closed on the drawn core (open)
+The first cut of the degenerated pair (entry above) was drawn by the layout script, which now
+draws a pair with two sources (its units separated by the join's fingers, the half tails
+mirrored), and run closed loop on the extraction (315 fF of wiring against the estimated 310 fF).
+Runs are scratch copies of the project under build/, step and slew benches at ss_cold and the idd
+bench at tt, drawn core unless marked schematic.
+
+1. The join had no vdd port, so its n-well floated in every schematic run of the study. With the
+   port (and the well on vdd, as drawn) the first cut gives slew 1.69 / 1.20 V/ms, bandwidth
+   2.68 kHz, overshoot 5.2 % and 161 nA at tt: the join's body effect weakens it, and the study's
+   figures for this cut are to be taken again. Fixed in the record.
+2. The reset took about 10 us of a 36 to 50 us cycle at ss, 0 C: once the stage output has fallen,
+   the restore's threshold node rises only through its long 0.42/2 pfet against the W = 8 nfet's
+   drain. A reset pull-up of that node (two pfets in series, gated by the inverted rail_b and by
+   the stage output, so that it acts only in the reset and only once the stage is back) brings
+   the reset to 4 to 5 us: slew 1.76 / 2.07 V/ms. But bandwidth 2.92 kHz and overshoot 31.9 %.
+3. The 10 mV steps then crept: after two cycles of G near 1 the last 2 to 3 mV closed at about
+   0.7 per cycle. The two rails float in the reset and only the input-gated join evens them, so
+   their difference carried over from cycle to cycle as a slow state. A pfet that joins vspp and
+   vspm in the reset (gate on the inverted rail_b) removes it: bandwidth 4.31 kHz, overshoot
+   17.0 %, but slew 1.57 / 2.04 V/ms, since that memory had lengthened the pulses of a large step.
+4. A faster cycle through wider half tails, with the output stacks scaled alike to hold G: tails
+   0.75 / 1.0 / 1.25 / 1.5 (drivers 1.25 / 1.5 / 1.75 / 2.0 times the first cut's) give slew
+   2.14 / 1.85, 2.38 / 2.11, 2.59 / 2.25 and 2.74 / 2.54 V/ms, bandwidth 4.31, 5.17, 5.46 and
+   8.52 kHz, overshoot 17.5, 14.1, 53.0 and 77.4 %. Tails 1.0 with drivers 1.5 meets slew,
+   bandwidth and stability at ss, 0 C (2.38 / 2.11 V/ms, 5.17 kHz, 14.1 %), but draws 274.7 nA at
+   tt (restore 99.9, look-up and rail_b 58.8, tail 60.7, gates 44.8, pulses 10.5 nA), against
+   the specification's 200 nA and the present circuit's 172 nA. Without the reset pull-up it
+   draws 226.5 nA (restore 77.9 nA); with the threshold nfet at W = 4 it draws 284.1 nA. It also
+   settles 3 to 5 mV off the input at every level, from the drawn asymmetry of the two sides
+   (vspp 4 fF more than vspm, fm 2.7 fF more than fp), against under 1 mV on the schematic.
+5. With the wiring cut to the 80 fF of the hand-drawn core's budget (schematic, the estimated
+   loads scaled by 0.26), tails 1.0 and drivers 1.5 give 2.33 / 2.04 V/ms, 4.64 kHz, 4.1 % and
+   253 nA at tt (follower bench at 0.5 V); tails 1.5 and drivers 2.0 give 2.54 / 2.36 V/ms,
+   5.06 kHz, 5.2 % and 295 nA. Less wiring lowers G with C_n, so the cycle gains but the drivers
+   must grow to keep G, and the current stays over budget.
+6. The same reset pull-up on the present circuit: the follower rings (step overshoot 144 %, a
+   120 mV ring fills the slew bench's window); with its stacks at 0.75x 35.1 % and 14.1 kHz,
+   slew 1.82 / 1.94 V/ms; at 0.6x 40.4 %, 7.45 kHz, 1.55 / 1.37 V/ms. The present circuit holds
+   only through the dead band of its down pulses (thd row), and a faster reset does not change
+   that. Not kept.
+7. Sized for the hand-drawn core's 80 fF (schematic, estimated loads): with less on the stage
+   outputs G falls with C_n, so the half tails can be narrower and the stacks wider for the same
+   bandwidth. Half tails 0.6/4, pull-up 1.5x and pull-down 1.2x the second cut's, the restore's
+   output stage at half width: 195 nA at tt; at ss_cold 6.88 kHz, 4.7 %, slew 2.99 / 2.91 V/ms,
+   step_phases 6.15 %; overshoot 7.7 % at tt, 13.0 % at ff_hot, 4.8 % at sf_hot; follower at ff,
+   70 C, 0.45 V 5.5 mV. Half tails 0.5 with the pull-up 1.44x: 171 nA, 5.31 kHz, 15.1 %, 2.70 /
+   3.83 V/ms. But G is not flat: at ss_cold 0.44 / 0.53 at - 50 mV, 0.54 / 0.69 at mid-supply,
+   0.81 / 1.14 at + 50 mV and 1.50 / 2.32 at + 100 mV, and 0.32 to 0.57 at tt (study at 1 mV),
+   so the join no longer flattens it once its n-well is on vdd and the tails are wider. With the
+   script's wiring this cut rings (71 % at ss_cold) and draws 225 nA. Over 20 mismatch samples
+   at ss_cold (schematic, step and slew benches): bandwidth 4.04 to 9.62 kHz, 4 under 5 kHz;
+   overshoot 3.5 to 29.1 %, 2 over 20 %; slew 1.85 to 3.50 V/ms rising (1 under 2) and 2.53 to
+   4.70 falling (present circuit: 6, 18, 12 and 7 samples out). But the settled error spreads
+   with a sigma of 12.9 mV (up to 40.9 mV), against offset_sigma's 8 mV at tt. Kept as
+   doc/attempts/second_revision_3.md, for the hand-drawn core.
+8. The third cut on a first hand-drawn core (placements and wires listed for this core, no
+   router; 145.9 fF of wiring against the script's 325 fF, every P / M mate within 3.4 %):
+   overshoot 25.7 % at ss_cold, 192.7 nA at tt. The script draws the output stacks' wide devices
+   in fingers of at most 4 um, whose model bin gives about twice the loop gain of the schematic's
+   single devices (on the schematic the split alone took bandwidth from 6.1 to 12.1 kHz). With
+   the stacks at 0.8 of their widths: 15.0 kHz, 12.4 %, step_phases 21.0 %, slew 2.90 / 2.05 V/ms
+   at ss_cold, 8.8 / 13.4 / 17.2 % at tt, ff_hot and sf_hot, 188.3 nA at tt (restore 58.6, look-up
+   and rail_b 44.4, tail 47.0, gates 29.9, pulses 8.3 nA), follower 16.1 mV at ff_hot and 37.5 mV
+   at ff_hot, 0.45 V. Every settled level sits 6.7 to 16.1 mV off the input against under
+   1.5 mV on the schematic, not yet traced. Kept as doc/attempts/second_revision_4.md; the fix of
+   the bins is to write the stacks in cells/out_driver.spice as the fingers that are drawn.
+Cause: slew at ss, 0 C is the cycle at mid-supply + 100 mV, where the half tails run in triode
+(vdd - vsp about 25 mV); a faster cycle there costs tail and driver current at tt in proportion,
+and this cut spends more charge per cycle than the present circuit (about 310 against 179 fC at
+tt: the 16-finger pair, the W = 8 restore nfet, the larger stacks and 315 fF of wiring). The
+restore pair's share (78 to 100 nA against its 40 nA budget) is mostly the switching of p, m
+and its inner nodes: a feedback that cuts the threshold stage's pull-up once n2 has risen left it
+at 102 nA, and half tails at L = 2 (same W/L) raised the cycle at tt and the total to 296 nA. The
+script's wiring on the nets that swing each cycle (about 235 fF: rail_b, p, m, fp, fm and the
+inner nodes) comes to some 100 nA at 0.5 V and 887 kHz, an estimate from C V f, which is why the
+third cut waits for the hand-drawn core. The best cut on the script's layout (tails 1.0, drivers
+1.5, reset pull-up, rail equalizer) is kept with the layout script's change as
+doc/attempts/second_revision_2.md.
 
 ## Model: the charge bench stopped at a reset with the rail doubled
 With Q(dt) sampled at 20 widths, the phase-chain deck of the pulse_gain bench stopped at tt on

@@ -8,6 +8,11 @@ schematic with the estimated wire loads that the patch puts into cells/digota.sp
 from the baseline's extraction). doc/failures.md, entry "Second revision, open-loop study",
 gives the figures and the cause of the miss.
 
+Correction: degen below has no vdd port, so in every run of this record its n-well was a net of
+its own and floated, against its comment; the figures below were taken so. The second cut,
+doc/attempts/second_revision_2.md, adds the port; with it this cut gives slew 1.69 / 1.20 V/ms,
+bandwidth 2.68 kHz and overshoot 5.2 % at ss_cold and 161 nA at tt on the drawn core.
+
 Figures of this cut (schematic, scratch runs of `signoff sim` and `make study` on a copy): G
 up/down at mid-supply, +50 and -50 mV 1.06/1.25, 1.11/1.37, 1.11/1.26 at ss, 0 C, 0.67/0.64,
 0.73/0.71, 0.60/0.58 at tt and 0.13/0.13, 0.19/0.18, 0.06/0.06 at ff, 70 C, 0.45 V; bandwidth
