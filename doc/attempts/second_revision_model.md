@@ -1,12 +1,22 @@
-# Second revision: the model on split rails, unfinished
+# Second revision: the model on split rails, first cut
 
 A first cut of the behavioural model for the degenerated pair's two half-tail rails joined by
-degen (two rail states, the join's current from a DC table of its cell), taken from a scratch
-copy of the project on the first cut's cells (doc/attempts/second_revision_degenerated_pair.md
-with degen's vdd port) while it was still being written. It was not finished: its model rows and
-tests were not confirmed at this snapshot, and it does not know the later cuts' restore port
-(rail_b on restore_inv) or the rail equalizer. Kept so that the next attempt starts from it; the
-diff applies on top of that first cut's record (`patch -p1`).
+degen, from a scratch copy of the project on the first cut's cells with degen's vdd port
+(doc/attempts/second_revision_degenerated_pair.md) and the script-drawn core of
+doc/attempts/second_revision_2.md's layout change. The state is six nodes (vspp, vspm, fp, fm and
+the two threshold nodes); the rails follow C_rail dv_P/dt = I_tP - I_P - I_j and
+C_rail dv_M/dt = I_tM - I_M + I_j, with the join's current I_j from a DC table of degen
+(model/decks/degen_dc.sp); capacitances, couplings and rail_b's edge charges are taken per side
+from the drawn core; each integration step is capped by the law's fastest rate there; the
+pulse-gain bench integrates held inputs directly (two phase maps ran past the 30-minute limit at
+ss_cold). Figures reported for it on that extracted core (scratch runs, not repeated here):
+model_agreement 19.2 % at tt, model_pulse_gain 13.8 % at tt and 27.9 % at ss_cold (missed),
+rail2 13.6 / 24.7 %, rail_shift 4.27 / 6.56 pp, grid 2.90 / 4.07 % and 0.06 / 2.37 %, open-loop
+gain 54.4 dB, model_slew_fall_typical 13.4 V/ms, THD 1.32 % at ss_cold; the planted pull-down
+fault fails its row by printing nothing (M1 open). It does not know the later cuts' restore port
+(rail_b on restore_inv) or the rail equalizer, and benches/lut.sp, benches/study.py and
+benches/idd_split.py still name vsp. The diff applies with `patch -p1` on top of the first cut's record;
+running it needs the second record's layout change to draw the two-source pair.
 
 ```diff
 diff --git a/model/blocks.py b/model/blocks.py
@@ -615,7 +625,7 @@ index 33a910a..b61f1b8 100644
 +wrdata rail_edge.data i(vspp) i(vspm) i(vfp) i(vfm)
  .endc
 diff --git a/model/digota_model.py b/model/digota_model.py
-index a3c56b4..960faf4 100644
+index a3c56b4..f671118 100644
 --- a/model/digota_model.py
 +++ b/model/digota_model.py
 @@ -1,6 +1,7 @@
@@ -649,8 +659,8 @@ index a3c56b4..960faf4 100644
  
 +# a held input's cycles, at most, until both rails start a rising phase within HELD_SETTLED V of
 +# where the cycle before started them
-+HELD_CYCLES = 40
-+HELD_SETTLED = 1e-5
++HELD_CYCLES = 60
++HELD_SETTLED = 1e-4
 +
  # the two stage outputs must leave a reset within this of each other, or the phase carries a lead
  RESET_SPREAD = 1e-3
