@@ -147,3 +147,48 @@ def slew(data, average=20, drift=2e-3):
     figures["overshoot_pct"] = max(overshoot_pct(time, out, one) for one in large)
     figures["settle_err_mv"] = 1e3 * max(abs(settled - level) for _, _, level, settled, _ in held)
     return figures
+
+
+# levels of the phased bandwidth bench, in mV from mid-supply, by the names of its runs
+PHASED_LEVELS_MV = {"m50": -50, "mid": 0, "p50": 50}
+
+
+def cycle_phase(edges, moment):
+    """Share of its limit cycle, from the last rising edge of rail_b, at which moment falls."""
+    earlier = edges[edges <= moment]
+    if len(earlier) == 0 or not np.any(edges > earlier[-1]):
+        raise MeasureError(f"no whole limit cycle around {moment:.4g} s")
+    start = earlier[-1]
+    return float((moment - start) / (edges[edges > start][0] - start))
+
+
+def bandwidth_phases(runs, pairs=8, average=20, drift=1e-3):
+    """Bandwidth and phase of every 10 mV step of the phased bench, and the worst bandwidth.
+
+    runs maps each name of PHASED_LEVELS_MV to its waveform: pairs steps up from that level and as many
+    back down, in turn. Each bandwidth is 0.35 over the 10-90 % time between the settled levels, and
+    each phase the share of the cycle from rail_b's last rising edge to the start of the input edge.
+    """
+    figures = {}
+    for name, millivolts in PHASED_LEVELS_MV.items():
+        if name not in runs:
+            raise MeasureError(f"no run at mid-supply {millivolts:+d} mV")
+        data = runs[name]
+        time, out, _, half, small = small_steps(data, 2 * pairs, average, drift)
+        edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
+        level = half + 1e-3 * millivolts
+        counts = {"up": 0, "down": 0}
+        for move in small:
+            sense = "up" if move["to"] > move["from"] else "down"
+            if abs((move["from"] if sense == "up" else move["to"]) - level) > 1e-3:
+                raise MeasureError(f"a 10 mV step from {move['from']:.4g} V to {move['to']:.4g} V, "
+                                   f"none expected away from {level:.4g} V")
+            low, high = passing_times(time, out, move, 0.1, 0.9)
+            key = f"{name}_{sense}{counts[sense]}"
+            figures[f"bw_{key}_khz"] = 0.35 / (high - low) * 1e-3
+            figures[f"phase_{key}"] = cycle_phase(edges, move["begin"])
+            counts[sense] += 1
+        if counts["up"] != pairs:
+            raise MeasureError(f"{counts['up']} up-steps and {counts['down']} down-steps at {name}, {pairs} of each expected")
+    worst = min(value for key, value in figures.items() if key.startswith("bw_"))
+    return {"bw_khz": worst, **figures}

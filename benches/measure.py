@@ -1,6 +1,8 @@
 """Bench measurements on the waveforms that the decks write; the post script of every bench.
 
     python3 benches/measure.py BENCH [DATA]
+
+A bench of several runs reads one file a run, BENCH_RUN.data, and takes no DATA.
 """
 
 import math
@@ -215,18 +217,25 @@ def thd(data, frequency=100.0):
 # every bench's measurement, by the bench's name
 BENCHES = {"follow": follow, "levels": window_levels, "offset": offset, "idd": idd, "startup": startup, "psr": psr, "range": input_range,
            "step": edges.step, "step_phases": edges.step_phases, "slew": edges.slew,
-           "pulse": pulses.pulse, "lut": logic.lut, "thd": thd}
+           "pulse": pulses.pulse, "lut": logic.lut, "thd": thd, "bw_phases": edges.bandwidth_phases}
+
+# benches whose decks write one file a run, by the names of the runs
+RUNS = {"bw_phases": tuple(edges.PHASED_LEVELS_MV)}
 
 
 def main(argv):
     measure = BENCHES.get(argv[1]) if len(argv) in (2, 3) else None
-    if measure is None:
+    if measure is None or (argv[1] in RUNS and len(argv) == 3):
         print(f"usage: measure.py {'|'.join(BENCHES)} [DATA]", file=sys.stderr)
         return 2
     name = argv[1]
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[2] if len(argv) == 3 else f"{name}.data")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, argv[2] if len(argv) == 3 else f"{name}.data")
     try:
-        figures = measure(read_data(path))
+        if name in RUNS:
+            figures = measure({run: read_data(os.path.join(folder, f"{name}_{run}.data")) for run in RUNS[name]})
+        else:
+            figures = measure(read_data(path))
     except (OSError, MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from edges import slew, step, step_phases
+from edges import PHASED_LEVELS_MV, bandwidth_phases, slew, step, step_phases
 from measure import MeasureError, main, read_data
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -40,14 +40,15 @@ def linear(rate):
     return lambda t, size: np.clip(rate * t / size, 0, 1)
 
 
-def waveforms(levels, responses, offset=0.0, ripple=0.0, points=100):
+def waveforms(levels, responses, offset=0.0, ripple=0.0, points=100, phases=None):
     """Sources and a follower output with the given unit step response after each input edge.
 
-    rail_b toggles once a period, and the ripple is a triangle locked to it, so its mean over whole
-    cycles is zero. responses[i] shapes the move onto level i; responses[0] is unused.
+    rail_b rises at the start of each period, and the ripple is a triangle locked to it, so its mean
+    over whole cycles is zero. responses[i] shapes the move onto level i; responses[0] is unused.
+    Input edge i starts phases[i] of a period after a rising edge of rail_b (0 unless given).
     """
     time = np.arange(0, RAMP + len(levels) * HOLD, PERIOD / points)
-    starts = [RAMP + index * HOLD for index in range(len(levels))]
+    starts = [RAMP + index * HOLD + (phases[index] if phases else 0) * PERIOD for index in range(len(levels))]
     source = np.interp(time, [0, RAMP], [0, levels[0]])
     out = np.interp(time, [0, RAMP], [0, levels[0] + offset])
     for index in range(1, len(levels)):
@@ -226,4 +227,94 @@ def test_garbled_file_prints_nothing(name, tmp_path, monkeypatch, capsys):
     shutil.copy(os.path.join(CASES, "edges_garbled.data"), tmp_path / f"{name}.data")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["measure.py", name]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# the phased bandwidth bench: eight pairs of 10 mV steps at each level, steps at odd sixteenths
+PAIR_PHASES = [0.0] + [(2 * (index // 2) + 1) / 16 for index in range(16)]
+
+
+def phased_runs(special=None, tau=12e-6):
+    """A run of the phased bench at each level; special[(name, index)] shapes step index of that run."""
+    runs = {}
+    for name, millivolts in PHASED_LEVELS_MV.items():
+        level = MID + 1e-3 * millivolts
+        levels = [level, level + 0.01] * 8 + [level]
+        responses = [first_order(tau)] * len(levels)
+        for (run, index), shape in (special or {}).items():
+            if run == name:
+                responses[index] = shape
+        runs[name] = waveforms(levels, responses, phases=PAIR_PHASES)
+    return runs
+
+
+def bandwidth_khz(tau):
+    return 0.35 / (tau * math.log(9)) * 1e-3
+
+
+def test_phased_bandwidth_of_first_order():
+    figures = bandwidth_phases(phased_runs())
+    print(figures["bw_khz"], figures["phase_mid_up3"])
+    assert figures["bw_khz"] == pytest.approx(bandwidth_khz(12e-6), rel=0.03)
+    assert len([key for key in figures if key.startswith("bw_") and key != "bw_khz"]) == 48
+
+
+def test_phased_phases_an_eighth_apart_from_rising_edges():
+    figures = bandwidth_phases(phased_runs())
+    for name in PHASED_LEVELS_MV:
+        for sense in ("up", "down"):
+            for pair in range(8):
+                assert figures[f"phase_{name}_{sense}{pair}"] == pytest.approx((2 * pair + 1) / 16, abs=0.01)
+
+
+@pytest.mark.parametrize("slow, fast", [(("m50", 2), ("p50", 15)), (("p50", 15), ("m50", 2))])
+def test_phased_worst_in_either_order(slow, fast):
+    figures = bandwidth_phases(phased_runs({slow: first_order(40e-6), fast: first_order(25e-6)}))
+    assert figures["bw_khz"] == pytest.approx(bandwidth_khz(40e-6), rel=0.03)
+    name, index = slow
+    key = f"bw_{name}_{'up' if index % 2 else 'down'}{(index - 1) // 2}_khz"
+    assert figures[key] == pytest.approx(bandwidth_khz(40e-6), rel=0.03)
+
+
+def test_phased_slow_falling_step_is_the_worst():
+    figures = bandwidth_phases(phased_runs({("mid", 8): first_order(35e-6)}))
+    assert figures["bw_khz"] == pytest.approx(bandwidth_khz(35e-6), rel=0.03)
+    assert figures["bw_mid_down3_khz"] == pytest.approx(bandwidth_khz(35e-6), rel=0.03)
+    assert figures["bw_mid_up3_khz"] == pytest.approx(bandwidth_khz(12e-6), rel=0.03)
+
+
+def test_phased_missing_run_fails():
+    runs = phased_runs()
+    del runs["p50"]
+    with pytest.raises(MeasureError, match="no run"):
+        bandwidth_phases(runs)
+
+
+def test_phased_run_at_wrong_level_fails():
+    runs = phased_runs()
+    runs["m50"], runs["mid"] = runs["mid"], runs["m50"]
+    with pytest.raises(MeasureError, match="none expected"):
+        bandwidth_phases(runs)
+
+
+def test_phased_missing_step_fails():
+    runs = phased_runs()
+    level = MID - 0.05
+    levels = [level, level + 0.01] * 7 + [level]
+    runs["m50"] = waveforms(levels, [first_order(12e-6)] * len(levels), phases=PAIR_PHASES[:len(levels)])
+    with pytest.raises(MeasureError, match="14 steps"):
+        bandwidth_phases(runs)
+
+
+def test_phased_garbled_run_prints_nothing(tmp_path, monkeypatch, capsys):
+    for name in PHASED_LEVELS_MV:
+        shutil.copy(os.path.join(CASES, "edges_garbled.data"), tmp_path / f"bw_phases_{name}.data")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["measure.py", "bw_phases"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_phased_missing_file_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["measure.py", "bw_phases"]) == 1
     assert capsys.readouterr().out == ""
