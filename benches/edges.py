@@ -154,41 +154,71 @@ PHASED_LEVELS_MV = {"m50": -50, "mid": 0, "p50": 50}
 
 
 def cycle_phase(edges, moment):
-    """Share of its limit cycle, from the last rising edge of rail_b, at which moment falls."""
+    """Share of a limit cycle from the last rising edge of rail_b before moment to moment.
+
+    The cycle is the one before that edge, which the step has not yet disturbed: a large step
+    stretches the cycle in which it arrives.
+    """
     earlier = edges[edges <= moment]
-    if len(earlier) == 0 or not np.any(edges > earlier[-1]):
-        raise MeasureError(f"no whole limit cycle around {moment:.4g} s")
-    start = earlier[-1]
-    return float((moment - start) / (edges[edges > start][0] - start))
+    if len(earlier) < 2:
+        raise MeasureError(f"no whole limit cycle before {moment:.4g} s")
+    return float((moment - earlier[-1]) / (earlier[-1] - earlier[-2]))
+
+
+def phased_steps(data, pairs, smallest, largest, level, average, drift):
+    """Time, raw output and each step of a phased bench as (up or down, its count, the step, its phase).
+
+    The bench steps up from level and back, pairs times each, in turn; each phase is from cycle_phase at
+    the start of the input edge.
+    """
+    time, out = column(data, "time"), column(data, "v(out)")
+    held, half = held_levels(data, average, drift)
+    found = steps(held, smallest, largest)
+    if len(found) != 2 * pairs:
+        raise MeasureError(f"{len(found)} steps of {smallest * 1e3:.0f} to {largest * 1e3:.0f} mV found, {2 * pairs} expected")
+    edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
+    counts, phased = {"up": 0, "down": 0}, []
+    for move in found:
+        sense = "up" if move["to"] > move["from"] else "down"
+        if abs((move["from"] if sense == "up" else move["to"]) - level) > 1e-3:
+            raise MeasureError(f"a step from {move['from']:.4g} V to {move['to']:.4g} V, none expected away from {level:.4g} V")
+        phased.append((sense, counts[sense], move, cycle_phase(edges, move["begin"])))
+        counts[sense] += 1
+    if counts["up"] != pairs:
+        raise MeasureError(f"{counts['up']} up-steps and {counts['down']} down-steps, {pairs} of each expected")
+    return time, out, phased, half
 
 
 def bandwidth_phases(runs, pairs=8, average=20, drift=1e-3):
     """Bandwidth and phase of every 10 mV step of the phased bench, and the worst bandwidth.
 
-    runs maps each name of PHASED_LEVELS_MV to its waveform: pairs steps up from that level and as many
-    back down, in turn. Each bandwidth is 0.35 over the 10-90 % time between the settled levels, and
-    each phase the share of the cycle from rail_b's last rising edge to the start of the input edge.
+    runs maps each name of PHASED_LEVELS_MV to its waveform. Each bandwidth is 0.35 over the 10-90 %
+    time between the settled levels.
     """
     figures = {}
     for name, millivolts in PHASED_LEVELS_MV.items():
         if name not in runs:
             raise MeasureError(f"no run at mid-supply {millivolts:+d} mV")
-        data = runs[name]
-        time, out, _, half, small = small_steps(data, 2 * pairs, average, drift)
-        edges = crossings(time, column(data, "v(xdut.rail_b)"), half)
-        level = half + 1e-3 * millivolts
-        counts = {"up": 0, "down": 0}
-        for move in small:
-            sense = "up" if move["to"] > move["from"] else "down"
-            if abs((move["from"] if sense == "up" else move["to"]) - level) > 1e-3:
-                raise MeasureError(f"a 10 mV step from {move['from']:.4g} V to {move['to']:.4g} V, "
-                                   f"none expected away from {level:.4g} V")
+        level = float(np.median(column(runs[name], "v(ref)"))) + 1e-3 * millivolts
+        time, out, phased, _ = phased_steps(runs[name], pairs, 0.005, 0.02, level, average, drift)
+        for sense, count, move, phase in phased:
             low, high = passing_times(time, out, move, 0.1, 0.9)
-            key = f"{name}_{sense}{counts[sense]}"
-            figures[f"bw_{key}_khz"] = 0.35 / (high - low) * 1e-3
-            figures[f"phase_{key}"] = cycle_phase(edges, move["begin"])
-            counts[sense] += 1
-        if counts["up"] != pairs:
-            raise MeasureError(f"{counts['up']} up-steps and {counts['down']} down-steps at {name}, {pairs} of each expected")
+            figures[f"bw_{name}_{sense}{count}_khz"] = 0.35 / (high - low) * 1e-3
+            figures[f"phase_{name}_{sense}{count}"] = phase
     worst = min(value for key, value in figures.items() if key.startswith("bw_"))
     return {"bw_khz": worst, **figures}
+
+
+def slew_phases(data, pairs=8, average=20, drift=2e-3):
+    """20-80 % slope and phase of every 200 mV step of the phased slew bench, and the worst of each edge."""
+    level = float(np.median(column(data, "v(ref)"))) - 0.1
+    time, out, phased, _ = phased_steps(data, pairs, 0.15, 0.25, level, average, drift)
+    figures = {}
+    for sense, count, move, phase in phased:
+        edge = "rise" if sense == "up" else "fall"
+        low, high = passing_times(time, out, move, 0.2, 0.8)
+        figures[f"sr_{edge}{count}_v_per_ms"] = 0.6 * abs(move["after"] - move["before"]) / (high - low) * 1e-3
+        figures[f"phase_{edge}{count}"] = phase
+    worst = {f"sr_{edge}_v_per_ms": min(value for key, value in figures.items() if key.startswith(f"sr_{edge}"))
+             for edge in ("rise", "fall")}
+    return {**worst, **figures}

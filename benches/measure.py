@@ -217,7 +217,8 @@ def thd(data, frequency=100.0):
 # every bench's measurement, by the bench's name
 BENCHES = {"follow": follow, "levels": window_levels, "offset": offset, "idd": idd, "startup": startup, "psr": psr, "range": input_range,
            "step": edges.step, "step_phases": edges.step_phases, "slew": edges.slew,
-           "pulse": pulses.pulse, "lut": logic.lut, "thd": thd, "bw_phases": edges.bandwidth_phases}
+           "pulse": pulses.pulse, "lut": logic.lut, "thd": thd, "bw_phases": edges.bandwidth_phases,
+           "slew_phases": edges.slew_phases}
 
 # benches whose decks write one file a run, by the names of the runs
 RUNS = {"bw_phases": tuple(edges.PHASED_LEVELS_MV)}

@@ -7,7 +7,7 @@ import shutil
 import numpy as np
 import pytest
 
-from edges import PHASED_LEVELS_MV, bandwidth_phases, slew, step, step_phases
+from edges import PHASED_LEVELS_MV, bandwidth_phases, slew, slew_phases, step, step_phases
 from measure import MeasureError, main, read_data
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -47,7 +47,8 @@ def waveforms(levels, responses, offset=0.0, ripple=0.0, points=100, phases=None
     over whole cycles is zero. responses[i] shapes the move onto level i; responses[0] is unused.
     Input edge i starts phases[i] of a period after a rising edge of rail_b (0 unless given).
     """
-    time = np.arange(0, RAMP + len(levels) * HOLD, PERIOD / points)
+    samples = np.arange(round((RAMP + len(levels) * HOLD) / PERIOD * points))
+    time = samples * (PERIOD / points)
     starts = [RAMP + index * HOLD + (phases[index] if phases else 0) * PERIOD for index in range(len(levels))]
     source = np.interp(time, [0, RAMP], [0, levels[0]])
     out = np.interp(time, [0, RAMP], [0, levels[0] + offset])
@@ -57,7 +58,7 @@ def waveforms(levels, responses, offset=0.0, ripple=0.0, points=100, phases=None
         source[after] = levels[index - 1] + (levels[index] - levels[index - 1]) * np.clip(elapsed / EDGE, 0, 1)
         size = levels[index] - levels[index - 1]
         out[after] = levels[index - 1] + offset + size * responses[index](elapsed, abs(size))
-    phase = (time / PERIOD) % 1
+    phase = (samples % points) / points
     out = out + ripple * (np.abs(2 * phase - 1) - 0.5) * (time > RAMP)
     rail = np.where(phase < 0.5, VDD, 0.0)
     return {"time": time, "v(src)": source, "v(out)": out, "v(xdut.rail_b)": rail, "v(ref)": np.full_like(time, MID)}
@@ -317,4 +318,76 @@ def test_phased_garbled_run_prints_nothing(tmp_path, monkeypatch, capsys):
 def test_phased_missing_file_prints_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert main(["measure.py", "bw_phases"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# the phased slew bench: eight pairs of 200 mV steps from mid-supply - 100 mV
+SLEW_PAIR_LEVELS = [MID - 0.1, MID + 0.1] * 8 + [MID - 0.1]
+
+
+def phased_slew(special=None, rate=3e3):
+    """A run of the phased slew bench, linear edges at rate; special[index] shapes step index."""
+    responses = [linear(rate)] * len(SLEW_PAIR_LEVELS)
+    for index, shape in (special or {}).items():
+        responses[index] = shape
+    return waveforms(SLEW_PAIR_LEVELS, responses, phases=PAIR_PHASES)
+
+
+def test_phased_slew_slopes_and_phases():
+    figures = slew_phases(phased_slew())
+    print(figures["sr_rise_v_per_ms"], figures["phase_fall5"])
+    assert figures["sr_rise_v_per_ms"] == pytest.approx(3.0, rel=0.02)
+    assert figures["sr_fall_v_per_ms"] == pytest.approx(3.0, rel=0.02)
+    for edge in ("rise", "fall"):
+        for pair in range(8):
+            assert figures[f"sr_{edge}{pair}_v_per_ms"] == pytest.approx(3.0, rel=0.02)
+            assert figures[f"phase_{edge}{pair}"] == pytest.approx((2 * pair + 1) / 16, abs=0.01)
+
+
+@pytest.mark.parametrize("slow, fast", [(3, 13), (13, 3)])
+def test_phased_slew_worst_rise_in_either_order(slow, fast):
+    figures = slew_phases(phased_slew({slow: linear(1.5e3), fast: linear(2.5e3)}))
+    assert figures["sr_rise_v_per_ms"] == pytest.approx(1.5, rel=0.02)
+    assert figures["sr_fall_v_per_ms"] == pytest.approx(3.0, rel=0.02)
+    assert figures[f"sr_rise{(slow - 1) // 2}_v_per_ms"] == pytest.approx(1.5, rel=0.02)
+
+
+def test_phased_slew_slow_fall_is_the_worst_fall():
+    figures = slew_phases(phased_slew({10: linear(1.2e3)}))
+    assert figures["sr_fall_v_per_ms"] == pytest.approx(1.2, rel=0.02)
+    assert figures["sr_fall4_v_per_ms"] == pytest.approx(1.2, rel=0.02)
+    assert figures["sr_rise_v_per_ms"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_phased_slew_from_wrong_level_fails():
+    data = phased_slew()
+    data["v(src)"] = data["v(src)"] + 0.05
+    data["v(out)"] = data["v(out)"] + 0.05
+    with pytest.raises(MeasureError, match="none expected"):
+        slew_phases(data)
+
+
+def test_phased_slew_missing_step_fails():
+    levels = SLEW_PAIR_LEVELS[:-2]
+    data = waveforms(levels, [linear(3e3)] * len(levels), phases=PAIR_PHASES[:len(levels)])
+    with pytest.raises(MeasureError, match="14 steps"):
+        slew_phases(data)
+
+
+@pytest.mark.parametrize("name", ["v(out)", "v(src)", "v(xdut.rail_b)", "v(ref)"])
+def test_phased_missing_column_fails(name):
+    data = phased_slew()
+    del data[name]
+    with pytest.raises(MeasureError, match="no column"):
+        slew_phases(data)
+    runs = phased_runs()
+    del runs["mid"][name]
+    with pytest.raises(MeasureError, match="no column"):
+        bandwidth_phases(runs)
+
+
+def test_phased_slew_garbled_file_prints_nothing(tmp_path, monkeypatch, capsys):
+    shutil.copy(os.path.join(CASES, "edges_garbled.data"), tmp_path / "slew_phases.data")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["measure.py", "slew_phases"]) == 1
     assert capsys.readouterr().out == ""
