@@ -257,8 +257,9 @@ Review of the first circuit
        cycle times about n U_T (38 mV) per cycle, so 2 V/ms in a 19 us cycle needs a gain near 1
        at mid-supply, and the top of the window, where the input pair lacks headroom, rings. The
        present driver's down pulses start about 1 us late, which lowers the gain for small errors
-       only. A wider linear range of the pair or a drive that grows only for long pulses is the
-       way on; four attempts in doc/failures.md.
+       and leaves the last mV of a falling step to leakage (V11). A wider linear range of the
+       pair or a drive that grows only for long pulses is the way on; four attempts in
+       doc/failures.md.
      - stability_phases (new row, every corner); stability_mismatch; pulse rows
      - missed: 111 % at ss_cold (1.5 % tt, 6.2 % ff_hot, 0.8 % sf_hot)
    * - V10. The follower rings at the top of its rated input range: 91.6 mV p-p at mid-supply +
@@ -271,6 +272,11 @@ Review of the first circuit
        sf_hot)
      - ripple 91.6 mV at ss_cold, mid-supply + 100 mV; 37.6 mV of error at ff_hot, mid-supply -
        100 mV; within mid-supply +-50 mV at most 21.9 mV and 0.42 mV
+   * - V11. Falling 10 mV steps close by leakage at ss_cold.
+     - high
+     - Not fixed; four attempts (doc/failures.md).
+     - follower_bandwidth_phases (bw_phases bench, extracted)
+     - missed: 0.376 kHz at ss_cold
 
 Review of the second revision (plan)
 ------------------------------------

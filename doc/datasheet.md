@@ -16,7 +16,7 @@ on a clean clone of c1884ca with an empty HOME (the run README's table comes fro
 
 | figure | value | condition |
 |---|---|---|
-| unity-follower bandwidth | 7.86 kHz | ss, 0 C, 0.45 V, 10 mV step at mid-supply |
+| unity-follower bandwidth | 7.86 kHz on the rising step at mid-supply; falling steps and steps at mid-supply - 50 mV fail, 0.376 kHz at worst (bw_phases) | ss, 0 C, 0.45 V, 10 mV steps |
 | slew rate, rising / falling | 2.24 / 2.18 V/ms | ss, 0 C, 0.45 V, 200 mV step |
 | supply current | 172 nA | tt, 27 C, 0.5 V, input at mid-supply |
 | offset, sigma over 40 samples | 6.02 mV | tt (untrimmed) |
@@ -156,8 +156,10 @@ conduct. At 0.45 V that window is narrow. At ss, 0 C the rail pfet leaves its ta
 inputs near mid-supply + 50 mV, where 10 mV steps overshoot by 15 % on nominal devices at the
 stability row's step phase, by up to 111 % at other phases of the 20 to 30 us cycle
 (stability_phases, extracted core), and by more than 20 % in most mismatch samples (open,
-doc/failures.md). The slew of 2 V/ms at ss, 0 C rests on the down pulses starting about 1 us
-late, which lowers the gain for small errors only (design review V9). At ff, 70 C, 0.45 V the stage
+doc/failures.md). At ss, 0 C the down pulses start about 1.3 us late, and the slew of 2 V/ms
+rests on that dead band (design review V9); it also leaves the last 4 to 5 mV of a falling 10 mV
+step to leakage, so falling steps at mid-supply - 50 mV take about 1 ms (0.376 kHz, bw_phases
+bench), and rising steps there reach 3.90 to 4.69 kHz (open, doc/failures.md). At ff, 70 C, 0.45 V the stage
 outputs reach the rail before the restore trip for inputs below mid-supply, and the output sits
 up to 57 mV high (open). The process skew sf holds at 70 C, 0.45 V but rings at 0 C, and fs
 does not hold (doc/corners.md). The README's table and signoff/pending give the

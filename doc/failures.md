@@ -584,3 +584,30 @@ trapezoidal rule all stopped at the same instant, while moving vfm's corner by 1
 stimulus now releases M's output a hundredth of the fall after P's: pulse_gain at tt then gives
 18.3 %, 9.05 % and 9.89 points (rows met, runs build/sim/pg_tt and pg_ss), and the model's
 figures at tt and ss_cold move by under 0.1 % (build/sim/model_fix).
+
+## Falling 10 mV steps left to leakage (open)
+The bw_phases bench (10 mV steps up and down at mid-supply and +-50 mV, eight phases each,
+locked to rail_b) reads 0.376 kHz at ss, 0 C on the extracted core: the falling step at
+mid-supply - 50 mV at every phase (0.38 to 0.39 kHz), the rising steps there 3.90 to 4.69 kHz,
+the falling steps at mid-supply 0.74 and 4.95 kHz at two phases. The step bench had read only the
+rising step at mid-supply. Cause: a down pulse starts when dn rises through the NOR's two series
+pfets and ends on m's edge, so crossing differences under about 1.3 us give no charge. The first
+down pulses close about half of a falling step; the last 4 to 5 mV then close by leakage, some
+0.06 mV a cycle. Attempts on the extracted core at ss, 0 C (doc/attempts/
+follower_bandwidth_phases_1.md to _4.md):
+1. A fast pull-down beside the decode-gated one, gated by up and an enable armed from the start
+   of the rising phase: 4.06 kHz and 98.5 % over the phases; wider, 538 to 1820 %.
+2. Pulses built alike (not p next to out, the enable at the rail) and a pull-up with its n-well
+   on out, whose current falls with the output level: every phased step holds (6.24 kHz, at
+   most 35.5 %), but slew 3.26 / 0.98 V/ms; wide enough for the falling slew (W = 3), 143 %.
+3. As 2 with the decode-gated pair back for long pulses: falling slew 1.58 to 3.57 V/ms with the
+   phase, and 97 to 153 % at mid-supply + 60 mV.
+4. As 2 with a long-pulse path that stops at an early trip on M's stage output: the flags' load
+   slows both stages and the up pulses overshoot 65 to 66 %; no lvt inverter that the stage
+   output can carry puts the trip more than about 44 mV under the restore's.
+Why: at the top of the window a 10 mV error already gives a crossing difference of several us,
+close to what a 200 mV step gives, so neither a delay nor a dead band can tell the two apart
+there; the charge that the falling 200 mV step needs, given on every small error, rings at
+mid-supply + 50 mV. Attempt 2 shows the small-signal part can be met; the falling slew then needs
+a long-pulse path that acts on the error in mV, not in time (compare the design review's W3 and W4
+on the second revision). Not fixed.
