@@ -277,6 +277,11 @@ Review of the first circuit
      - Not fixed; four attempts (doc/failures.md).
      - follower_bandwidth_phases (bw_phases bench, extracted)
      - missed: 0.376 kHz at ss_cold
+   * - V12. The slew at ss_cold holds at the slew bench's phase only.
+     - high
+     - Not fixed; three attempts (doc/failures.md).
+     - slew_rise_phases, slew_fall_phases (slew_phases bench, extracted)
+     - missed: 1.92 / 1.19 V/ms at ss_cold
 
 Review of the second revision (plan)
 ------------------------------------

@@ -17,7 +17,7 @@ on a clean clone of c1884ca with an empty HOME (the run README's table comes fro
 | figure | value | condition |
 |---|---|---|
 | unity-follower bandwidth | 7.86 kHz on the rising step at mid-supply; falling steps and steps at mid-supply - 50 mV fail, 0.376 kHz at worst (bw_phases) | ss, 0 C, 0.45 V, 10 mV steps |
-| slew rate, rising / falling | 2.24 / 2.18 V/ms | ss, 0 C, 0.45 V, 200 mV step |
+| slew rate, rising / falling | 2.24 / 2.18 V/ms at the slew bench's phase; the rising edge fails at four of eight phases, 1.92 V/ms at worst, and the falling edge at two, 1.19 V/ms (slew_phases) | ss, 0 C, 0.45 V, 200 mV step |
 | supply current | 172 nA | tt, 27 C, 0.5 V, input at mid-supply |
 | offset, sigma over 40 samples | 6.02 mV | tt (untrimmed) |
 | follower error, worst level | 5.2 / 1.3 / 21.9 / 4.0 mV | tt / ss_cold / ff_hot / sf, 70 C, 0.45 V |
@@ -143,7 +143,7 @@ chapter 4. The changes and their reasons are listed below.
 | The rail devices are long and weak, and act as the tail current of the input pair rather than as switches. | The ramp rate then follows the tail, not the input's common mode (design review R2). |
 | The falling phase is a reset at full gate drive and carries no signal; only the rising phase modulates the output. | In SKY130 at 0.45 V and 0 C the lvt nfet at a gate drive of vdd/2 is some 100 times weaker than the lvt pfet, and its own capacitance fixes its ramp time: the first cut's falling phase took 107 us at mid-supply and stopped the limit cycle at mid-supply + 50 mV (doc/budget.md). |
 | The output stacks are enabled only in the rising phase. | Reset-phase crossings differ by mismatch alone and would add an input-independent charge. |
-| Each output stack has two devices: the M-side restore output gates one directly, and a NAND or NOR of p with the phase gates the current-setting device. | With three devices in series, the stacked pfets were starved at 0.45 V (6 to 12 nA at ss, 0 C). The decode gate sits on P's path only, so down pulses start about 1 us late at ss, 0 C; that dead band is what holds the loop there while the slew reaches 2 V/ms (design review R3, V4, V9). |
+| Each output stack has two devices: the M-side restore output gates one directly, and a NAND or NOR of p with the phase gates the current-setting device. | With three devices in series, the stacked pfets were starved at 0.45 V (6 to 12 nA at ss, 0 C). The decode gate sits on P's path only, so down pulses start about 1 us late at ss, 0 C; that dead band is what holds the loop there while the slew reaches 2 V/ms at the slew bench's phase (design review R3, V4, V9). |
 | The pull-up's gated switch is L = 0.5 rather than L = 0.35. | The idle stack leaks 12 nA/um into out at ff, 70 C against 65 nA/um (design review V8). |
 | The input pfets are four 3/0.5 fingers a side, written as drawn. | L = 0.5 keeps the stage outputs below the floating rail at the restore trip at ff, 70 C with the drawn wiring; fingers drawn and simulated alike keep the same model bin. |
 | Every gate is drawn with lvt devices, pfets at L >= 0.35 um. | The specification's device set for SKY130. |
@@ -156,10 +156,13 @@ conduct. At 0.45 V that window is narrow. At ss, 0 C the rail pfet leaves its ta
 inputs near mid-supply + 50 mV, where 10 mV steps overshoot by 15 % on nominal devices at the
 stability row's step phase, by up to 111 % at other phases of the 20 to 30 us cycle
 (stability_phases, extracted core), and by more than 20 % in most mismatch samples (open,
-doc/failures.md). At ss, 0 C the down pulses start about 1.3 us late, and the slew of 2 V/ms
-rests on that dead band (design review V9); it also leaves the last 4 to 5 mV of a falling 10 mV
-step to leakage, so falling steps at mid-supply - 50 mV take about 1 ms (0.376 kHz, bw_phases
-bench), and rising steps there reach 3.90 to 4.69 kHz (open, doc/failures.md). At ff, 70 C, 0.45 V the stage
+doc/failures.md). At ss, 0 C the down pulses start about 1.3 us late, and the slew rests on
+that dead band (design review V9): 2.24 / 2.18 V/ms at the slew bench's phase, but the rising
+edge reads 1.92 V/ms at the worst of eight phases and the falling edge 1.19 V/ms, where the ring
+at mid-supply + 100 mV runs into the step (slew_phases bench, open). The dead band also leaves
+the last 4 to 5 mV of a falling 10 mV step to leakage, so falling steps at mid-supply - 50 mV
+take about 1 ms (0.376 kHz, bw_phases bench), and rising steps there reach 3.90 to 4.69 kHz
+(open, doc/failures.md). At ff, 70 C, 0.45 V the stage
 outputs reach the rail before the restore trip for inputs below mid-supply, and the output sits
 up to 57 mV high (open). The process skew sf holds at 70 C, 0.45 V but rings at 0 C, and fs
 does not hold (doc/corners.md). The README's table and signoff/pending give the

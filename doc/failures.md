@@ -611,3 +611,24 @@ there; the charge that the falling 200 mV step needs, given on every small error
 mid-supply + 50 mV. Attempt 2 shows the small-signal part can be met; the falling slew then needs
 a long-pulse path that acts on the error in mV, not in time (compare the design review's W3 and W4
 on the second revision). Not fixed.
+
+## Slew read over eight phases at ss, 0 C (open)
+The slew_phases bench (200 mV steps between mid-supply -+100 mV, up and down, eight phases each,
+locked to rail_b) reads 1.92 V/ms rising and 1.19 V/ms falling at ss, 0 C on the extracted core;
+the slew bench had read one step of each edge at one phase (2.24 / 2.18 V/ms). Rising: the
+output climbs by one pulse a cycle, some 50 mV in 18 to 23 us, so the 20-80 % band spans two or
+three pulses by the phase (1.92 to 3.19 V/ms; under 2 at four phases). Falling: at mid-supply +
+100 mV the follower rings (92 mV p-p on the levels bench, design review V10), and at two phases
+the ring's low swing passes the step's 20 % level a cycle before the input edge, which the
+measurement counts into the edge (1.57 and 1.19 V/ms; 2.14 to 2.25 at the other six). Attempts
+on the extracted core at ss, 0 C (doc/attempts/slew_phases_1.md to _3.md):
+1. More pull-up (xmpu1 1.8 and 2.0 um): 1.93 V/ms, and the step bench overshoots 109 to 112 %.
+2. A pull-up with its n-well on out: 1.87 to 2.26 V/ms rising, 1.49 to 2.24 falling, and 87 to
+   98 % on the step bench.
+3. A shorter reset phase through a wider restore sharpening nfet: the reset stays 4.4 us, as n2
+   follows n1's slow rise; 1.90 to 1.91 V/ms and 112 to 113 % on the step bench.
+Every variant moved the step bench's one step at mid-supply + 50 mV to another phase and read
+87 to 113 % there, against 15.0 % on main: the stability row at ss, 0 C holds at its phase only
+(stability_phases, 111 %), so more charge per cycle, or a cycle of another length, breaks it.
+The margin the rising edge needs is the gain per cycle that stability_phases lacks (V9). Not
+fixed.
