@@ -29,7 +29,7 @@ ports, the phases and the changes from the published design.
 
 The table below is written by `python3 doc/results_table.py` from `spec/values.csv` of the
 whole sign-off run that `make test` makes (build/signoff/digota/spec/), here .ci/run on a clean
-clone of c1884ca with an empty HOME and the distribution's Python first on the path. Every bench of the whole OTA simulates the netlist extracted
+clone of 4acb7ff with an empty HOME and the distribution's Python first on the path. Every bench of the whole OTA simulates the netlist extracted
 from the drawn core (source "extracted"); the lut bench runs the look-up's schematic; "model" is
 the discrete-time model of the switching law fitted to block benches of the cells at the same
 corner (model/); "digital view" is the look-up logic's SystemVerilog view in Icarus and, routed,
@@ -78,17 +78,15 @@ load range from the sweeps of doc/sweeps.md. The second revision of the signal p
 | slew_rise_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
 | slew_fall_mismatch | >= 2 V/ms | none | | | no figure in the run's table, missed (see signoff/pending) |
 | stability_phases | <= 20 % | 1.45, 111, 6.17, 0.782 | tt, ss_cold, ff_hot, sf_hot | extracted | missed (see signoff/pending) |
+| follower_bandwidth_phases | >= 5 kHz | 0.376 | ss_cold | extracted | missed (see signoff/pending) |
+| slew_rise_phases | >= 2 V/ms | 1.92 | ss_cold | extracted | missed (see signoff/pending) |
+| slew_fall_phases | >= 2 V/ms | 1.19 | ss_cold | extracted | missed (see signoff/pending) |
 | model_pulse_gain | <= 25 % | 18.3, 15 | tt, ss_cold | model against extracted | met |
 | model_pulse_gain_rail2 | <= 25 % | 9.05, 14.5 | tt, ss_cold | model against extracted | met |
 | model_rail_shift | <= 10 pp | 9.89, 0.682 | tt, ss_cold | model against extracted | met |
 | model_grid_gain | <= 10 % | 3.93, 2.63 | tt, ss_cold | model | met |
-| model_grid_thd | <= 10 % | 3.91, 4.31 | tt, ss_cold | model | met |
+| model_grid_thd | <= 10 % | 4.13, 4.98 | tt, ss_cold | model | met |
 <!-- results end -->
-
-Since that run one measurement changed: the model's halved-grid THD now starts from the same
-jitter draws as thd_pct (commit 1dc3515), and the model bench at tt and ss_cold then gives
-model_grid_thd 4.13 and 4.98 % (build/sim/model_grid, `signoff sim`); every other figure is
-unchanged.
 
 ## Using it
 
@@ -115,9 +113,8 @@ that ends in SIGNOFF OPEN has every failing item listed in signoff/pending.
 CI (.ci/run) installs what it uses and runs `make test`. Its Python packages (pytest, numpy, klayout) go
 into a virtual environment under build/venv, which the run puts first on the path, so that it
 passes where the distribution's own Python, which refuses pip, comes first. On a clean clone with an empty HOME,
-.ci/run took 33 min 4 s on 8 cores (clone of c1884ca), over the 30 minutes aimed at: the model
-bench now runs the THD twice (rows model_grid_gain and model_grid_thd) and the charge bench holds
-20 widths, which doubles the pulse_gain bench; the table above comes from that run.
+.ci/run took 25 min 15 s on 8 cores (clone of 4acb7ff), under the 30 minutes aimed at; the table
+above comes from that run.
 
 ## Documents
 

@@ -10,7 +10,7 @@ floating rails is turned into charge on the output.
 
 Every figure here names its source (extracted: the netlist extracted from the drawn core;
 schematic; model) and its run. Unless said otherwise the run is the whole sign-off, `make test`,
-on a clean clone of c1884ca with an empty HOME (the run README's table comes from).
+on a clean clone of 4acb7ff with an empty HOME (the run README's table comes from).
 
 ## Key figures (extracted, whole run, unless marked)
 
@@ -94,11 +94,14 @@ bench runs the look-up's schematic.
 | slew_rise_mismatch | slew_rise over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
 | slew_fall_mismatch | slew_fall over 20 mismatch samples at ss, 0 C, 0.45 V, every sample | | | | V/ms | >= 2 | | no figure in the run |
 | stability_phases | stability's 10 mV steps at mid-supply + 50 mV, four up and four down, each 0.3 of a limit cycle later than the one before (tt, ss_cold, ff_hot, sf_hot) | 0.782 | 1.45 | 111 | % | <= 20 | extracted | missed |
+| follower_bandwidth_phases | worst follower bandwidth (0.35 over the 10-90 % time between settled levels) of 10 mV steps up and down at mid-supply and mid-supply +-50 mV, each at eight phases an eighth of a cycle apart from rail_b's rising edge, 10 pF (ss_cold) | 0.376 |  | 0.376 | kHz | >= 5 | extracted | missed |
+| slew_rise_phases | worst 20-80 % slope of the rising 200 mV steps from mid-supply - 100 mV to + 100 mV, eight phases an eighth of a cycle apart from rail_b's rising edge, 10 pF (ss_cold) | 1.92 |  | 1.92 | V/ms | >= 2 | extracted | missed |
+| slew_fall_phases | worst 20-80 % slope of the falling 200 mV steps from mid-supply + 100 mV to - 100 mV, eight phases an eighth of a cycle apart from rail_b's rising edge, 10 pF (ss_cold) | 1.19 |  | 1.19 | V/ms | >= 2 | extracted | missed |
 | model_pulse_gain | worst \|model - transistors\| / transistors of the open-loop pulse width per mV at mid-supply and +-50 mV, out held (tt, ss_cold) | 15 | 18.3 | 18.3 | % | <= 25 | model against extracted | met |
 | model_pulse_gain_rail2 | model_pulse_gain with a sky130_fd_pr__cap_mim_m3_1 of the model's own C_rail from vsp to vss in a copy of the extracted netlist (tt, ss_cold) | 9.05 | 9.05 | 14.5 | % | <= 25 | model against extracted | met |
 | model_rail_shift | worst over the three levels of \|model shift - transistor shift\|, each shift the change of the pulse width per mV, in %, when the kit capacitor doubles the rail (tt, ss_cold) | 0.682 | 9.89 | 9.89 | pp | <= 10 | model against extracted | met |
 | model_grid_gain | \|gain with every other width of Q(dt) / gain with all 20 - 1\|, model open-loop DC gain at balance (tt, ss_cold) | 2.63 | 3.93 | 3.93 | % | <= 10 | model | met |
-| model_grid_thd | \|THD with every other width of Q(dt) / THD with all 20 - 1\|, the thd row's 100 mVpp, 100 Hz sine (tt, ss_cold) | 3.91 | 3.91 | 4.31 | % | <= 10 | model | met |
+| model_grid_thd | \|THD with every other width of Q(dt) / THD with all 20 - 1\|, the thd row's 100 mVpp, 100 Hz sine (tt, ss_cold) | 4.13 | 4.13 | 4.98 | % | <= 10 | model | met |
 <!-- figures end -->
 
 ## Operation
@@ -250,7 +253,7 @@ unless named transistors):
 | pulse width per mV at mid-supply, ns | 6.31 | 191 |
 | limit cycle, kHz | 992 | 50.7 |
 | input-referred noise, 1 Hz to 5 kHz, uV rms | 31.1 | 120 |
-| gain / THD moved by a halved Q(dt) grid, % | 3.93 / 3.91 | 2.63 / 4.31 |
+| gain / THD moved by a halved Q(dt) grid, % | 3.93 / 4.13 | 2.63 / 4.98 |
 
 At tt the model's limit cycle runs at 0.99 MHz against about 0.86 MHz on the transistors (the
 step deck's probe), and its bandwidth agrees within 18 %. At ss, 0 C the model's THD, 2.25 %,
@@ -308,8 +311,8 @@ ss, 0 C, because the dead band is what holds the gain per cycle at the top of th
 Drawn by `make datasheet` (doc/plots.py for the waveforms and the offset histogram, from the
 whole run's build/signoff/digota/spec; doc/model_plots.py for the model against the transistors,
 from the same run's model bench and `make thd`; layout/plot_layout.py for the layout), from the
-clean clone of 6f6f423, with `make thd` run there after it. They were not redrawn from the run of
-c1884ca: the circuit is unchanged since, and the model's THD at ss, 0 C moved from 2.30 to
+clean clone of 6f6f423, with `make thd` run there after it. They were not redrawn from the runs of
+c1884ca and 4acb7ff: the circuit is unchanged since, and the model's THD at ss, 0 C moved from 2.30 to
 2.25 % and its gain at tt from 62.8 to 61.7 dB.
 
 | plot | content |
