@@ -335,7 +335,6 @@ def phased_slew(special=None, rate=3e3):
 
 def test_phased_slew_slopes_and_phases():
     figures = slew_phases(phased_slew())
-    print(figures["sr_rise_v_per_ms"], figures["phase_fall5"])
     assert figures["sr_rise_v_per_ms"] == pytest.approx(3.0, rel=0.02)
     assert figures["sr_fall_v_per_ms"] == pytest.approx(3.0, rel=0.02)
     for edge in ("rise", "fall"):
@@ -352,10 +351,11 @@ def test_phased_slew_worst_rise_in_either_order(slow, fast):
     assert figures[f"sr_rise{(slow - 1) // 2}_v_per_ms"] == pytest.approx(1.5, rel=0.02)
 
 
-def test_phased_slew_slow_fall_is_the_worst_fall():
-    figures = slew_phases(phased_slew({10: linear(1.2e3)}))
+@pytest.mark.parametrize("slow, fast", [(4, 14), (14, 4)])
+def test_phased_slew_worst_fall_in_either_order(slow, fast):
+    figures = slew_phases(phased_slew({slow: linear(1.2e3), fast: linear(2.2e3)}))
     assert figures["sr_fall_v_per_ms"] == pytest.approx(1.2, rel=0.02)
-    assert figures["sr_fall4_v_per_ms"] == pytest.approx(1.2, rel=0.02)
+    assert figures[f"sr_fall{slow // 2 - 1}_v_per_ms"] == pytest.approx(1.2, rel=0.02)
     assert figures["sr_rise_v_per_ms"] == pytest.approx(3.0, rel=0.02)
 
 
@@ -384,6 +384,12 @@ def test_phased_missing_column_fails(name):
     del runs["mid"][name]
     with pytest.raises(MeasureError, match="no column"):
         bandwidth_phases(runs)
+
+
+def test_phased_slew_missing_file_prints_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["measure.py", "slew_phases"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_phased_slew_garbled_file_prints_nothing(tmp_path, monkeypatch, capsys):

@@ -1,6 +1,7 @@
 * periods at both levels of a phased-step bench, then its run
 * The deck sets the vectors step_size, in V, and hold_cycles, the cycles that each level holds
-* after a start of as many (params size, cycles, lift, tlow and thigh of phased_step.inc). The
+* after a start of as many; this sets the params size and cycles, the deck's lift (added to its
+* base) and tlow and thigh of phased_step.inc. The
 * periods come from runs with no step armed, at the lower level and lifted by one step; ran
 * stays 0 if either limit cycle is not found.
 alterparam size = $&step_size
